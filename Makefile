@@ -4,7 +4,7 @@ CONFIG := signoff/wurtrim.toml
 NETLIST ?= netlist/wurtrim_blocks.spice
 CORNER ?= tt
 
-.PHONY: all settling gmid size trim test signoff pending clean
+.PHONY: all settling gmid size trim trim-samples crossings test signoff pending clean
 
 all: settling
 
@@ -19,6 +19,15 @@ size: gmid
 
 trim:
 	$(PYTHON) -m wurtrim.trim --netlist $(NETLIST) --corner $(CORNER) --out build/trim
+
+# 300 mismatch samples of the tester procedure at tt, outside CI
+trim-samples:
+	mkdir -p build
+	signoff sim $(CONFIG) trim --corner tt --samples 300 > build/trim_samples.txt; status=$$?; cat build/trim_samples.txt; exit $$status
+
+# each block's shortest benches at the crossings of process, supply, temperature and passives, outside CI
+crossings:
+	$(PYTHON) -m wurtrim.crossings --out build/crossings
 
 test:
 	$(PYTHON) -m pytest -q tests

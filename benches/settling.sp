@@ -10,7 +10,7 @@ xdut vdd 0 vin vout 0 0 0 0 0 0 wurtrim
 cload vout 0 2p
 
 .control
-save v(vout) @m.xdut.xcore.xota.xm6.msky130_fd_pr__nfet_01v8[id]
+save v(vout)
 tran 0.02n 700n
 
 * final values just before the next edge
@@ -31,9 +31,12 @@ echo "t_settle_ns = $&t_fall_ns"
 echo "t_settle_rise_ns = $&t_rise_ns"
 echo "t_settle_fall_ns = $&t_fall_ns"
 
-* second stage's least current on the rising edge, where its source must not run out
-meas tran second_stage_min min @m.xdut.xcore.xota.xm6.msky130_fd_pr__nfet_01v8[id] from=100n to=160n
-let second_stage_min_ua = second_stage_min * 1e6
-echo "second_stage_min_ua = $&second_stage_min_ua"
+* peak excursions past the final values
+meas tran peak_rise max v(vout) from=100n to=395n
+meas tran peak_fall min v(vout) from=400n to=695n
+let overshoot_mv = (peak_rise - final_rise) * 1e3
+let undershoot_mv = (final_fall - peak_fall) * 1e3
+echo "overshoot_mv = $&overshoot_mv"
+echo "undershoot_mv = $&undershoot_mv"
 .endc
 .end

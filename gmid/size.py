@@ -17,6 +17,8 @@ from wurtrim import kit  # noqa: E402
 BLOCKS = kit.ROOT / "netlist" / "wurtrim_blocks.spice"
 DIFFUSION_END = 0.29
 VIN_LOW, VIN_MID, VIN_HIGH = 0.2, 0.325, 0.45
+# the crossing where the pair has least room: fast, hot and low supply
+CROSSING = kit.Corner("ff_hot_1v62", "ff", 1.62, 105, "low", "low")
 
 
 @dataclass(frozen=True)
@@ -33,13 +35,15 @@ class Device:
 # Chosen operating points at tt. The pair is read from a table with the bulk at the source; its
 # n-well sits on vdd, which raises |Vgs| by about 0.15 V and its gm/ID from 12 to about 14.
 # The two vbp mirrors have no gm/ID of their own: their size is the reference's, repeated.
+# xm6 takes the mirror's current density at its own length, so n2 sits level with n1.
 DEVICES = [
     Device("xm1", "pfet_01v8_lvt", "pair, gate inn", 12, 2.0, 25e-6, 14),
     Device("xm2", "pfet_01v8_lvt", "pair, gate inp", 12, 2.0, 25e-6, 14),
-    Device("xm3", "nfet_01v8", "mirror diode, n1", 20, 1.0, 25e-6, 8),
-    Device("xm4", "nfet_01v8", "mirror output, n2", 20, 1.0, 25e-6, 8),
+    Device("xm3", "nfet_01v8_lvt", "mirror diode, n1", 20.6, 1.0, 25e-6, 8),
+    Device("xm4", "nfet_01v8_lvt", "mirror output, n2", 20.6, 1.0, 25e-6, 8),
     Device("xm5", "pfet_01v8", "tail, 5 x vbp reference", 0, 1.0, 50e-6, 5),
-    Device("xm6", "nfet_01v8", "second stage", 19, 0.5, 400e-6, 32),
+    Device("xm6", "nfet_01v8_lvt", "second stage", 21.1, 0.5, 400e-6, 40),
+    Device("xm8", "nfet_01v8", "second-stage cascode", 16.6, 0.5, 400e-6, 20),
     Device("xm7", "pfet_01v8", "second-stage source, 40 x vbp", 0, 1.0, 400e-6, 40),
 ]
 QUANTITIES = ["gm", "id", "gds", "vdsat", "vgs", "vds", "cgg"]
@@ -115,9 +119,11 @@ def divider_conductance(point, folder):
 
 
 def gains(devices, load):
-    pair, mirror, stage, source = devices["xm2"], devices["xm4"], devices["xm6"], devices["xm7"]
+    pair, mirror, stage, cascode, source = (devices[name] for name in ("xm2", "xm4", "xm6", "xm8", "xm7"))
     first = pair["gm"] / (pair["gds"] + mirror["gds"])
-    second = stage["gm"] / (stage["gds"] + source["gds"] + load)
+    # the cascode multiplies xm6's output resistance by its own gain
+    cascoded = stage["gds"] * cascode["gds"] / (cascode["gm"] + cascode["gds"] + stage["gds"])
+    second = stage["gm"] / (cascoded + source["gds"] + load)
     return 20 * math.log10(first), 20 * math.log10(second)
 
 
@@ -133,11 +139,11 @@ def corner_report(point, netlist, folder):
         first, second = gains(devices, load)
         result["a1"], result["a2"] = min(result["a1"], first), min(result["a2"], second)
     # full-scale trim into n1 (sign 1, magnitude 31) at 0.2 V in, and 0.45 V in with no trim
-    cases = {"ff_hot": (VIN_LOW, 0b111111, "0.2 V in, full scale into n1"), "ss_cold": (VIN_HIGH, 0, "0.45 V in")}
+    cases = {CROSSING.name: (VIN_LOW, 0b111111, "0.2 V in, full scale into n1"), "ss_cold": (VIN_HIGH, 0, "0.45 V in")}
     if point.name in cases:
         vin, code, words = cases[point.name]
         devices, _ = operating_point(point, netlist, folder, vin, code, tag="headroom")
-        result["headroom"] = (words, {name: headroom(devices[name]) for name in ("xm1", "xm2", "xm5")})
+        result["headroom"] = (words, {name: headroom(devices[name]) for name in ("xm1", "xm2", "xm5", "xm6", "xm8", "xm7")})
     return result
 
 
@@ -172,17 +178,18 @@ def main():
     print()
 
     with ThreadPoolExecutor(args.jobs) as pool:
-        results = list(pool.map(lambda point: corner_report(point, args.netlist, args.out), kit.corners()))
+        results = list(pool.map(lambda point: corner_report(point, args.netlist, args.out), kit.corners() + [CROSSING]))
     print("Stage gains with their real loads (divider included), lowest of 0.2 V and 0.45 V in")
-    print(f"{'corner':8} {'A1 dB':>6} {'A2 dB':>6} {'A1+A2':>6}")
+    print(f"{'corner':11} {'A1 dB':>6} {'A2 dB':>6} {'A1+A2':>6}")
     for result in results:
-        print(f"{result['corner']:8} {result['a1']:6.1f} {result['a2']:6.1f} {result['a1'] + result['a2']:6.1f}")
+        print(f"{result['corner']:11} {result['a1']:6.1f} {result['a2']:6.1f} {result['a1'] + result['a2']:6.1f}")
     print()
     print("Headroom Vsd - Vdsat (mV)")
     for result in results:
         if "headroom" in result:
             words, margins = result["headroom"]
-            print(f"{result['corner']:8} {words:30} " + "  ".join(f"{name} {value * 1e3:6.1f}" for name, value in margins.items()))
+            print(f"{result['corner']:11} {words}")
+            print(f"{'':11} " + "  ".join(f"{name} {value * 1e3:5.0f}" for name, value in margins.items()))
 
 
 if __name__ == "__main__":

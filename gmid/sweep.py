@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Sweep nfet_01v8 and pfet_01v8_lvt at every corner and length, and write gm/ID tables."""
+"""Sweep the OTA's device types at every corner and length, and write gm/ID tables."""
 
 import argparse
 import csv
@@ -17,6 +17,8 @@ WIDTH = 5.0
 VDS = 0.6
 DEVICES = {
     "nfet_01v8": {"polarity": 1, "lengths": [0.25, 0.35, 0.5, 0.75, 1.0, 1.5, 2.0, 3.0, 4.0]},
+    "nfet_01v8_lvt": {"polarity": 1, "lengths": [0.35, 0.5, 0.75, 1.0, 1.5, 2.0, 3.0, 4.0]},
+    "pfet_01v8": {"polarity": -1, "lengths": [0.5, 1.0, 2.0, 4.0]},
     "pfet_01v8_lvt": {"polarity": -1, "lengths": [0.35, 0.5, 0.75, 1.0, 1.5, 2.0, 3.0, 4.0]},
 }
 QUANTITIES = ["id", "gm", "gds", "cgg", "vth", "vdsat"]

@@ -40,10 +40,10 @@ XMNC nc nc vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 
 * trim reference
 * vbt reference, 2 uA, ten fingers each equal to one DAC unit
 XMPT vbt vbt vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=4 nf=10 ad=0.725 as=0.87 pd=7.9 ps=9.48
-* 61 % of vbt at 27 C, ratio tuned for I_trim/gm1 on a w=260 l=1 pair
-XMSP vbt vbn vss vss sky130_fd_pr__nfet_01v8 w=4.25 l=2 nf=1 ad=1.232 as=1.232 pd=9.08 ps=9.08
-* 39 % of vbt at 27 C, from the Vsg/R branch
-XMSC vbt nc vss vss sky130_fd_pr__nfet_01v8 w=4.7 l=2 nf=2 ad=0.6815 as=1.363 pd=5.28 ps=10.56
+* PTAT share of vbt, ratio with XMSC tuned so that I_trim/gm1 of the w=140 l=2 pair holds over temperature
+XMSP vbt vbn vss vss sky130_fd_pr__nfet_01v8 w=3.65 l=2 nf=1 ad=1.059 as=1.059 pd=7.88 ps=7.88
+* CTAT share of vbt, from the Vsg/R branch
+XMSC vbt nc vss vss sky130_fd_pr__nfet_01v8 w=5.55 l=2 nf=2 ad=0.8048 as=1.61 pd=6.13 ps=12.26
 
 * estimated wire loads (remove once the core is drawn)
 Cwire_vbp vbp vss 20f

@@ -1,4 +1,4 @@
-* wurtrim_ota: two-stage Miller OTA, PMOS input, sized by gm/ID (see size.py)
+* wurtrim_ota: two-stage Miller OTA, PMOS input, cascoded second stage, sized by gm/ID (see size.py)
 
 .subckt wurtrim_ota vdd vss inp inn out vbp n1 n2
 
@@ -11,27 +11,38 @@ XM1 n1 inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=140 l=2 nf=14 ad=20.300 as=23.
 XM2 n2 inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=140 l=2 nf=14 ad=20.300 as=23.200 pd=144.06 ps=164.64
 
 * mirror load
-* gm/ID 20, L 1, low Vgs to keep the pair saturated at 0.2 V in
-XM3 n1 n1 vss vss sky130_fd_pr__nfet_01v8 w=64 l=1 nf=8 ad=9.280 as=11.600 pd=66.32 ps=82.90
+* LVT at gm/ID 20, so n1 sits about 0.1 V below a regular device's Vgs and the pair stays saturated at 0.2 V in
+XM3 n1 n1 vss vss sky130_fd_pr__nfet_01v8_lvt w=64 l=1 nf=8 ad=9.280 as=11.600 pd=66.32 ps=82.90
 * matches XM3
-XM4 n2 n1 vss vss sky130_fd_pr__nfet_01v8 w=64 l=1 nf=8 ad=9.280 as=11.600 pd=66.32 ps=82.90
+XM4 n2 n1 vss vss sky130_fd_pr__nfet_01v8_lvt w=64 l=1 nf=8 ad=9.280 as=11.600 pd=66.32 ps=82.90
 
 * second stage
-* gm/ID 19, L 0.5, so n2 sits near n1 and gm6 is about 6 mS
-XM6 out n2 vss vss sky130_fd_pr__nfet_01v8 w=400 l=0.5 nf=32 ad=58.000 as=61.625 pd=409.28 ps=434.86
+* LVT at the mirror's Vgs, so n2 sits level with n1; L 0.5 keeps its gate capacitance at n2 small
+XM6 cas n2 vss vss sky130_fd_pr__nfet_01v8_lvt w=640 l=0.5 nf=40 ad=92.800 as=97.440 pd=651.60 ps=684.18
+* cascode, lifts the stage's output resistance far above the divider's 16 kOhm
+XM8 out vcn cas vss sky130_fd_pr__nfet_01v8 w=200 l=0.5 nf=20 ad=29.000 as=31.900 pd=205.80 ps=226.38
 * w=160 l=1 copies the vbp reference 40x for 400 uA, fingers as wide as the reference
 XM7 out vbp vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=1 nf=40 ad=23.200 as=24.360 pd=171.60 ps=180.18
 
+* cascode bias
+* 10 uA copy of vbp
+XM9 vcn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.160 as=1.160 pd=8.58 ps=8.58
+* replica of XM8 at its current density
+XM10 vcn vcn rc vss sky130_fd_pr__nfet_01v8 w=5.7 l=0.5 nf=1 ad=1.653 as=1.653 pd=11.98 ps=11.98
+* about 16 kOhm: the cascode node sits at I*Rc, about 0.16 V, which rises with temperature as XM6's Vdsat does
+XRc rc vss vss sky130_fd_pr__res_high_po w=0.69 l=34
+
 * Miller compensation
-* 0.98 pF sets the crossover with gm1
-XCc nz out sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-* about 2.1 kOhm at tt, above (1 + C2/Cc)/gm6 to add phase lead at ff_cold
-XRz n2 nz vss sky130_fd_pr__res_high_po w=1.41 l=8
+* 1.25 pF sets the crossover with gm1
+XCc nz out sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+* about 2.6 kOhm at tt with its heads, puts the zero above the crossover for phase lead at ff_hot
+XRz n2 nz vss sky130_fd_pr__res_high_po w=1.41 l=10
 
 * estimated wire loads (remove once the core is drawn)
 Cwire_n1 n1 vss 10f
 Cwire_n2 n2 vss 10f
 Cwire_out out vss 20f
 Cwire_tail tail vss 10f
+Cwire_cas cas vss 10f
 
 .ends wurtrim_ota

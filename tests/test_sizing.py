@@ -24,10 +24,25 @@ def test_diffusion_shares_inner_strips():
 
 def test_gains_with_the_divider_in_the_load():
     devices = {"xm2": {"gm": 1e-3, "gds": 1e-5}, "xm4": {"gm": 2e-3, "gds": 1e-5},
-               "xm6": {"gm": 4e-3, "gds": 2e-5}, "xm7": {"gm": 1e-3, "gds": 2e-5}}
+               "xm6": {"gm": 4e-3, "gds": 2e-5}, "xm8": {"gm": 3e-3, "gds": 3e-5},
+               "xm7": {"gm": 1e-3, "gds": 2e-5}}
     first, second = size.gains(devices, 1 / 16e3)
     assert first == pytest.approx(20 * math.log10(50))
-    assert second == pytest.approx(20 * math.log10(4e-3 / (4e-5 + 1 / 16e3)))
+    # ro6 + ro8 + gm8 ro8 ro6 = 50k + 33.3k + 5M
+    cascoded = 1 / (1 / 2e-5 + 1 / 3e-5 + 3e-3 / (3e-5 * 2e-5))
+    assert second == pytest.approx(20 * math.log10(4e-3 / (cascoded + 2e-5 + 1 / 16e3)))
+
+
+def test_cascode_lifts_the_second_stage():
+    devices = {"xm2": {"gm": 1e-3, "gds": 1e-5}, "xm4": {"gm": 2e-3, "gds": 1e-5},
+               "xm6": {"gm": 4e-3, "gds": 2e-5}, "xm8": {"gm": 3e-3, "gds": 3e-5},
+               "xm7": {"gm": 1e-3, "gds": 2e-5}}
+    _, cascoded = size.gains(devices, 0)
+    devices["xm8"] = {"gm": 1e-9, "gds": 1e3}
+    _, plain = size.gains(devices, 0)
+    # without the cascode the load is ro6 || ro7, 25 kOhm; with it, about ro7 alone
+    assert plain == pytest.approx(20 * math.log10(4e-3 / 4e-5), abs=0.01)
+    assert cascoded > plain + 5
 
 
 def write_table(folder, rows):
