@@ -3,8 +3,9 @@ PYTHON ?= python3
 CONFIG := signoff/wurtrim.toml
 NETLIST ?= netlist/wurtrim_blocks.spice
 CORNER ?= tt
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all settling gmid size trim trim-samples crossings test signoff pending clean
+.PHONY: all settling gmid size trim trim-samples crossings layout layout-png test signoff pending clean
 
 all: settling
 
@@ -29,10 +30,22 @@ trim-samples:
 crossings:
 	$(PYTHON) -m wurtrim.crossings --out build/crossings
 
+# the drawn core; Magic exits 0 even when the script fails, so the GDS is checked afterwards
+layout:
+	rm -f build/layout/wurtrim_core.gds
+	mkdir -p build/layout
+	cd build/layout && $(MAGIC) $(CURDIR)/layout/wurtrim_core.tcl < /dev/null
+	test -s build/layout/wurtrim_core.gds
+
+# the layout picture in doc/, generated from the GDS
+layout-png: layout
+	$(PYTHON_EXE) layout/render.py --gds build/layout/wurtrim_core.gds --out doc/wurtrim_core_layout.png
+
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
+	signoff run signoff/wurtrim_core.toml
 	signoff run $(CONFIG)
 
 pending:

@@ -3,7 +3,11 @@ Design review
 
 The plan was reviewed before any circuit was drawn up, by reading and hand calculation, and fixed
 where a failing case could be shown. A second reading of the plan and the specification added R11 and
-R12. The table keeps each case, how bad it is, what was done, and the test or run that covers it.
+R12. R13 to R16 are the cases that simulation of the first circuit turned up. The cascoded second
+stage that mends R13 changed the plan, so it was read once more, from the specification and the
+changed plan alone, with its headroom, stability and start-up worked through at the worst corner with
+the real loads; that reading added R17 to R21 and found no blocking fault. The table keeps each case,
+how bad it is, what was done, and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -61,7 +65,9 @@ R12. The table keeps each case, how bad it is, what was done, and the test or ru
      - A circuit fault planted in the drawn core never reaches the extraction that its row reads.
      - medium
      - Circuit faults go in blocks that stay schematic, the core's fault in its layout script.
-     - Not built yet: the three planted faults (``signoff/pending``).
+     - ``startup_gate_off`` patches the bias block and must fail ``powerup``; the layout fault
+       patches ``layout/wurtrim_core.tcl`` and must fail LVS. The bias-resistor fault is not built
+       yet (``signoff/pending``).
    * - R9
      - Noise at ss_hot is about 16 nV/rtHz against the 15 nV/rtHz stretch row.
      - low
@@ -71,7 +77,8 @@ R12. The table keeps each case, how bad it is, what was done, and the test or ru
      - On the rising step at ff_cold the second-stage source runs out of current and M6 cuts off.
      - low
      - 400 uA second stage, with the divider's current counted inside it.
-     - ``settling`` prints M6's least current on the rising edge.
+     - ``settling`` at ff_cold in ``signoff run`` (its overshoot and undershoot are printed). The
+       probe of M6's current was dropped, because extraction renumbers the devices.
    * - R11
      - An open-loop gain taken from closed-loop DC points counts the common-mode shift of the
        offset as gain, so a true 62 dB can print 66 dB, and a slope over the range hides the low
@@ -87,3 +94,62 @@ R12. The table keeps each case, how bad it is, what was done, and the test or ru
      - The bench times replicas of the mirrors on vbp and vbt and prints the later moment after
        which both currents stay within 2 % of their final values.
      - ``powerup`` prints ``t_vbp_us``, ``t_vbt_us`` and ``t_bias_us``.
+   * - R13
+     - At ff, 105 C and 1.62 V with 0.2 V in, the first circuit gave 47.7 dB of gain, with n2 40 to
+       50 mV above n1, because the pair ran out of Vsd over a regular-threshold mirror.
+     - high
+     - LVT mirror at gm/ID 20 and an LVT second stage at the mirror's Vgs, so n2 is level with n1,
+       with a cascode that gives back the output resistance (``doc/notes/dc_gain_hot_corners.md``,
+       attempt 4).
+     - The project's row ``dc_gain_hot_low_supply`` (ff_hot at 1.62 V) and ``dc_gain`` at every
+       corner in ``signoff run``; ``make size`` prints the pair's headroom at that crossing.
+   * - R14
+     - 56.8 degrees of phase margin at ff_hot on the schematic left 1.8 degrees for the capacitance
+       that extraction adds at n2 and out, where M6 alone is 400 um wide.
+     - high
+     - Narrower LVT M6 at L 0.5 with a cascode, and Rz for phase lead at ff_hot; 62 degrees or more on
+       the schematic at every corner and crossing.
+     - ``phase_margin`` on the extracted core in ``signoff run``, and ``core_phase_margin`` in
+       ``signoff/wurtrim_core.toml``.
+   * - R15
+     - The trim correction drifted 7.9 % over temperature against its 3 % budget, and the trimmed
+       offset reached 1.10 mV of the 1.5 mV row.
+     - medium
+     - PTAT and CTAT mix of the trim reference re-tuned for the new pair (XMSP w 3.65, XMSC w 5.55).
+     - ``trim`` prints ``correction_drift_pct`` for every sample; ``make trim-samples`` (300 samples
+       at tt, ``doc/trim_samples.md``).
+   * - R16
+     - The crossings of process, supply, temperature and passives had not been run, and the gain
+       case of R13 is one of them.
+     - medium
+     - Six crossings run once for each block's shortest benches.
+     - ``make crossings`` (``doc/crossings.md``).
+   * - R17
+     - The sizing tables had no nfet_01v8_lvt, so the new mirror and second stage could not be read
+       from them.
+     - low
+     - ``gmid/sweep.py`` sweeps nfet_01v8_lvt and pfet_01v8 as well.
+     - ``make size`` (``doc/sizing.md``).
+   * - R18
+     - The cascode node sits at only 0.12 to 0.21 V over the corners, and M6's current runs from
+       210 to 510 uA, so M6 is the device nearest its edge at ss_cold.
+     - low
+     - The cascode's gate is a replica over a res_high_po resistor, which tracks M6's Vdsat over
+       temperature; M6 keeps 84 mV or more.
+     - ``make size`` prints M6's and M8's headroom at ss_cold and ff_hot_1v62.
+   * - R19
+     - On the falling step the cascode M8 keeps about 60 mV of margin, which 0.3 pF more at n2 and
+       out cuts by about 8 mV.
+     - low
+     - None: the step still settles well inside the row; it is watched on the extracted core.
+     - ``settling`` on the extracted core in ``signoff run`` (``undershoot_mv``).
+   * - R20
+     - With the cascode, settling at ss_cold with 1.62 V rises to about 66 ns of the 80 ns row.
+     - low
+     - None beyond the sizing; the margin is 14 ns.
+     - ``settle`` at ss_cold in ``signoff run``; ``make crossings``.
+   * - R21
+     - The LVT mirror adds noise, about 19 nV/rtHz at tt against the 15 nV/rtHz stretch row.
+     - low
+     - None; it is a stretch row, reported as it falls.
+     - ``noise`` at every corner in ``signoff run``.

@@ -63,11 +63,6 @@ def trimdac():
     lines.append(mos("XMsp2", "n2", "bit5", "bus", "vdd", PFET, SIGN_SWITCH_WIDTH, 0.15))
     lines.append("")
 
-    lines.append("* estimated wire loads (remove once the core is drawn)")
-    lines.append("Cwire_bus bus vss 5f")
-    lines.append("Cwire_n1 n1 vss 5f")
-    lines.append("Cwire_n2 n2 vss 5f")
-    lines.append("")
     lines.append(".ends wurtrim_trimdac")
     return "\n".join(lines) + "\n"
 

@@ -30,19 +30,14 @@ XM9 vcn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.160 as=1.160 pd=8.
 * replica of XM8 at its current density
 XM10 vcn vcn rc vss sky130_fd_pr__nfet_01v8 w=5.7 l=0.5 nf=1 ad=1.653 as=1.653 pd=11.98 ps=11.98
 * about 16 kOhm: the cascode node sits at I*Rc, about 0.16 V, which rises with temperature as XM6's Vdsat does
-XRc rc vss vss sky130_fd_pr__res_high_po w=0.69 l=34
+* two pieces in series, as drawn
+XRc1 rc rcm vss sky130_fd_pr__res_high_po w=0.69 l=17
+XRc2 rcm vss vss sky130_fd_pr__res_high_po w=0.69 l=17
 
 * Miller compensation
 * 1.25 pF sets the crossover with gm1
 XCc nz out sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 * about 2.6 kOhm at tt with its heads, puts the zero above the crossover for phase lead at ff_hot
 XRz n2 nz vss sky130_fd_pr__res_high_po w=1.41 l=10
-
-* estimated wire loads (remove once the core is drawn)
-Cwire_n1 n1 vss 10f
-Cwire_n2 n2 vss 10f
-Cwire_out out vss 20f
-Cwire_tail tail vss 10f
-Cwire_cas cas vss 10f
 
 .ends wurtrim_ota

@@ -60,6 +60,10 @@ def configuration():
             lines.append(f"[{table}]")
             lines += [f"{key} = {toml_value(value)}" for key, value in project[table].items()]
             lines.append("")
+    for cell in project.get("cell", []):
+        lines.append("[[cell]]")
+        lines += [f"{key} = {toml_value(value)}" for key, value in cell.items()]
+        lines.append("")
     for bench in project["bench"]:
         if bench["name"] in BENCHES:
             lines.append("[[bench]]")

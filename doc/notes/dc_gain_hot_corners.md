@@ -1,9 +1,11 @@
 # Open-loop gain at the hot corners
 
-The specification asks for 65 dB of open-loop gain at every corner. The whole run of
-`signoff run signoff/wurtrim.toml` on the schematic gives 66.4 dB at tt, 68.8 dB at ss_cold and
-67.9 dB at ff_cold, but 62.7 dB at ss_hot and 55.0 dB at ff_hot, each at the 0.4 V output. The row
-stays on `signoff/pending`.
+The specification asks for 65 dB of open-loop gain at every corner. The first circuit's whole run of
+`signoff run signoff/wurtrim.toml` on the schematic (commit ebf10a1) gave 66.4 dB at tt, 68.8 dB at
+ss_cold and 67.9 dB at ff_cold, but 62.7 dB at ss_hot and 55.0 dB at ff_hot, each at the 0.4 V output.
+At ff_hot with a 1.62 V supply (`signoff sim signoff/wurtrim.toml openloop --corner ff_hot --at
+vdd=1.62`) it fell to 47.7 dB. The fourth attempt below meets the row, and the crossing is now the
+project's row `dc_gain_hot_low_supply` in `signoff/wurtrim.toml`.
 
 ## Cause
 
@@ -28,8 +30,13 @@ and `settling` benches at ff_cold and ff_hot.
    55 degree row. With the l 2 mirror the mirror pole came down to about 30 MHz and the margin to
    42 degrees, with settling of 96 ns. Rejected.
 
-## Next
-
-The gain is lost in the first stage at low input common mode, so the fix belongs there: a
-low-voltage mirror (the load's gate level-shifted below n1) or cascoded load, which gives the pair
-Vsd without lowering the load's output resistance, with Cc and Rz re-tuned at ff_cold.
+4. A new first stage and a cascoded second stage (commit 4a13adb). The mirror load became
+   nfet_01v8_lvt w 64 l 1 at gm/ID 20, so n1 sits about 0.1 V lower and the pair keeps its Vsd at
+   0.2 V in. M6 became nfet_01v8_lvt w 640 l 0.5, whose Vgs at 400 uA equals the mirror's, so n2 is
+   level with n1 and the systematic offset goes. The gain that LVT devices lose to their gds (attempt 2)
+   comes back from a cascode, nfet_01v8 w 200 l 0.5 on a gate level of about 0.16 V above M6's Vdsat,
+   made by a replica and a res_high_po resistor that tracks M6's Vdsat over temperature. `signoff sim`
+   on the schematic gave 71.4 dB at tt, 70.5 dB at ss_cold, 71.1 dB at ss_hot, 71.4 dB at ff_cold,
+   70.0 dB at ff_hot and 67.5 dB at ff_hot with 1.62 V, with phase margins of 62 to 77 degrees.
+   `make size` shows the pair devices 139 mV and more clear of the edge of saturation at ff, 105 C and
+   1.62 V with the full-scale code into n1. Accepted. The extracted figures are in the README.

@@ -1,11 +1,11 @@
 # Trim correction drift over temperature
 
 The trim is taken at 27 C and must hold from -40 C to 105 C, so the DAC's correction I/gm1 should move
-by 3 % or less over temperature at every process corner. The whole run's trim bench prints
-`correction_drift_pct` for every sample whose correction is 2 LSB or more: it ranges from -7.9 % at
--40 C to +6.7 % at 105 C over tt, ss_hot and ff_cold. The trimmed offset still meets the
-specification's 1.5 mV (worst 1.10 mV, ff_cold at 105 C and 1.62 V), so no row fails, but the budget
-is missed and stays on `signoff/pending` as `correction_drift`.
+by 3 % or less over temperature at every process corner. The trim bench prints
+`correction_drift_pct` for every sample whose correction is 2 LSB or more. With the first circuit the
+whole run (commit ebf10a1) gave -7.9 % at -40 C to +6.7 % at 105 C over tt, ss_hot and ff_cold. The
+trimmed offset still met the specification's 1.5 mV (worst 1.10 mV), so no row failed, but the budget
+was missed and stays on `signoff/pending` as `correction_drift`.
 
 ## Cause
 
@@ -16,8 +16,20 @@ ss and ff of about 2 %, plus about 1 % of curvature, when taken on a replica of 
 the bias block alone. In the whole circuit the pair's gm/ID also moves with its headroom, which adds
 the rest.
 
+## Attempts
+
+1. The first mix (commit ebf10a1), tuned on a replica of the l 1 pair with the bias block alone:
+   -7.9 % to +6.7 % in the whole run.
+2. The mix re-tuned for the w 140 l 2 pair of the cascoded OTA (XMSP w 3.65, XMSC w 5.55, commit
+   4a13adb). On the whole circuit with a fixed correction of 16 LSB (a scratch sweep, not kept) it moved by 2.1 % at worst over
+   tt, ss_hot and ff_cold, without mismatch. Over 300 mismatch samples at tt (`make trim-samples`,
+   `doc/trim_samples.md`) it ran from -4.7 % to +3.4 %, with means of -0.4 % to -2.2 %, so the
+   mismatch of the small corrections that these samples need adds about 2 % of spread. The trimmed
+   offset there is 0.473 mV at worst.
+
 ## Next
 
 A CTAT current from a substrate PNP's Vbe over a resistor would take the MOS threshold out of it, at
-the cost of a small amplifier in the bias block. The mix is two sink widths in `wurtrim_bias`
-(XMSP and XMSC) and has to be re-tuned once the pair is final.
+the cost of a small amplifier in the bias block. The mix itself is two sink widths in `wurtrim_bias`
+(XMSP and XMSC); a third attempt would take the mean of -1 to -2 % out by a slightly larger PTAT
+share, but it cannot take out the spread from mismatch.
