@@ -9,7 +9,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 
 all: settling
 
-settling:
+settling: layout
 	signoff sim $(CONFIG) settling --corner $(CORNER)
 
 gmid:
@@ -22,12 +22,12 @@ trim:
 	$(PYTHON) -m wurtrim.trim --netlist $(NETLIST) --corner $(CORNER) --out build/trim
 
 # 300 mismatch samples of the tester procedure at tt, outside CI
-trim-samples:
+trim-samples: layout
 	mkdir -p build
 	signoff sim $(CONFIG) trim --corner tt --samples 300 > build/trim_samples.txt; status=$$?; cat build/trim_samples.txt; exit $$status
 
 # each block's shortest benches at the crossings of process, supply, temperature and passives, outside CI
-crossings:
+crossings: layout
 	$(PYTHON) -m wurtrim.crossings --out build/crossings
 
 # the drawn core; Magic exits 0 even when the script fails, so the GDS is checked afterwards

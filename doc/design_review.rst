@@ -109,8 +109,8 @@ how bad it is, what was done, and the test or run that covers it.
      - high
      - Narrower LVT M6 at L 0.5 with a cascode, and Rz for phase lead at ff_hot; 62 degrees or more on
        the schematic at every corner and crossing.
-     - ``phase_margin`` on the extracted core in ``signoff run``, and ``core_phase_margin`` in
-       ``signoff/wurtrim_core.toml``.
+     - ``phase_margin`` on the extracted core in ``signoff run`` (61.3 degrees at ff_hot, commit
+       e39ba5a), and ``core_phase_margin`` in ``signoff/wurtrim_core.toml`` (61.1 degrees).
    * - R15
      - The trim correction drifted 7.9 % over temperature against its 3 % budget, and the trimmed
        offset reached 1.10 mV of the 1.5 mV row.
@@ -147,7 +147,8 @@ how bad it is, what was done, and the test or run that covers it.
      - With the cascode, settling at ss_cold with 1.62 V rises to about 66 ns of the 80 ns row.
      - low
      - None beyond the sizing; the margin is 14 ns.
-     - ``settle`` at ss_cold in ``signoff run``; ``make crossings``.
+     - ``settle`` at ss_cold in ``signoff run`` (66.2 ns on the extracted core, commit e39ba5a);
+       ``make crossings``.
    * - R21
      - The LVT mirror adds noise, about 19 nV/rtHz at tt against the 15 nV/rtHz stretch row.
      - low

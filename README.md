@@ -21,30 +21,52 @@ and the chip's tester finds the code with a binary search (`make trim`).
 
 ## Results
 
-All figures are from one whole run of `signoff run signoff/wurtrim.toml` on the schematic netlists of
-this commit (no block is drawn yet), over the five corners of the specification. The worst corner is
-named; trim rows are the worst of 30 mismatch samples at tt, ss_hot and ff_cold, each read at 1.62 V
-and 1.98 V and at -40 C and 105 C after a trim at 27 C and 1.8 V.
+The figures below come from two whole runs at commit e39ba5a, over the five corners of the
+specification: `signoff run signoff/wurtrim.toml` (every row of the specification) and
+`signoff run signoff/wurtrim_core.toml` (the drawn core alone). In the first, the core `wurtrim_core`
+is its layout, extracted by Magic with capacitance only, while the bias block and the divider are
+their schematics with estimated wire loads; signoff's own table therefore says "on the schematic"
+for every row, naming those two blocks. The worst corner is named. Trim rows are the worst of 30
+mismatch samples at tt, ss_hot and ff_cold, each read at 1.62 V and 1.98 V and at -40 C and 105 C
+after a trim at 27 C and 1.8 V.
 
-| Row | Limit | Worst (where) | Typical (tt) | Status |
-|---|---|---|---|---|
-| Settling to 0.1 %, typical corner | 80 ns max | 37.0 ns (tt, rising) | 37.0 ns | met, schematic |
-| Settling to 0.1 %, every corner | 80 ns max | 44.5 ns (ss_hot) | 37.0 ns | met, schematic |
-| Phase margin, outputs 0.4 V and 0.9 V | 55 deg min | 56.8 deg (ff_hot) | 64.4 deg | met, schematic |
-| Open-loop DC gain, outputs 0.4 to 0.9 V | 65 dB min | 55.0 dB (ff_hot); 62.7 dB (ss_hot) | 66.4 dB | missed, pending |
-| Offset after trim, over mismatch, supply and temperature | 1.5 mV max | 1.10 mV (ff_cold, 105 C, 1.62 V) | | met, schematic |
-| Trim range left over the untrimmed offset | 0 mV min | 13.1 mV (ss_hot, -40 C, 1.62 V) | | met, schematic |
-| Trim range of each sign | 15 mV min | 18.0 mV (ss_cold) | 19.3 mV | met, schematic |
-| Bias within 2 % after the supply ramp | 2 us max | 0 us (settled before the ramp ended, every corner) | 0 us | met, schematic |
-| Supply current, typical | 1.2 mA max | | 0.463 mA | met, schematic |
-| Model settling against the transistors | 15 % max | | | not built, pending |
-| Noise at 1 MHz (stretch) | 15 nV/rtHz max | 27.2 nV/rtHz (ss_hot) | 23.5 nV/rtHz | missed, stretch |
-| PSRR at 1 MHz (stretch) | 40 dB min | 35.1 dB (ss_hot) | 37.1 dB | missed, stretch |
+| Row | Limit | Worst (where) | Typical (tt) | Netlist | Status |
+|---|---|---|---|---|---|
+| Settling to 0.1 %, typical corner | 80 ns max | 44.6 ns (tt, rising) | 44.6 ns | core extracted | met |
+| Settling to 0.1 %, every corner | 80 ns max | 66.2 ns (ss_cold) | 44.6 ns | core extracted | met |
+| Phase margin, outputs 0.4 V and 0.9 V | 55 deg min | 61.3 deg (ff_hot) | 69.2 deg | core extracted | met |
+| Open-loop DC gain, outputs 0.4 to 0.9 V | 65 dB min | 70.0 dB (ff_hot) | 71.5 dB | core extracted | met |
+| Open-loop DC gain at ff_hot and 1.62 V (the project's row) | 65 dB min | 67.5 dB | | core extracted | met |
+| Offset after trim, over mismatch, supply and temperature | 1.5 mV max | 0.50 mV (ss_hot, -40 C, 1.98 V) | 0.39 mV | core extracted | met |
+| Trim range left over the untrimmed offset | 0 mV min | 13.3 mV (ss_hot, -40 C, 1.98 V) | | core extracted | met |
+| Trim range of each sign | 15 mV min | 18.0 mV (ss_hot) | 18.6 mV | core extracted | met |
+| Bias within 2 % after the supply ramp | 2 us max | 0 us (settled before the ramp ended, every corner) | 0 us | schematic (bias) | met |
+| Supply current, typical | 1.2 mA max | | 0.472 mA | core extracted | met |
+| Model settling against the transistors | 15 % max | | | | not built, pending |
+| Noise at 1 MHz (stretch) | 15 nV/rtHz max | 23.0 nV/rtHz (ss_hot) | 18.9 nV/rtHz | core extracted | missed, stretch |
+| PSRR at 1 MHz (stretch) | 40 dB min | 34.4 dB (ss_hot) | 36.4 dB | core extracted | missed, stretch |
+| Core alone: phase margin with ideal bias currents | 55 deg min | 61.1 deg (ff_hot) | | core extracted | met |
+| Core alone: DRC (Magic and the kit's KLayout deck), LVS | 0 errors, match | 0 errors, match | | layout | met |
 
-The verdict of that run is SIGNOFF OPEN: every item that fails stands in `signoff/pending`, with its
-best figure and reason, together with the parts not built yet (the Verilog-A model, the drawn core and
-the three planted faults). The OTA's chosen and simulated operating points are in `doc/sizing.md`,
-and each design failure met so far has a note in `doc/notes/`.
+The verdict of the core's run is SIGNOFF PASS (core area 10136 um^2, 1.39 pF of extracted wiring
+capacitance), with the planted layout fault caught. The whole run's verdict is SIGNOFF OPEN: the one
+failing row, the model's settling, stands in `signoff/pending` with the parts not built yet (the
+Verilog-A model and the bias-resistor fault) and the project figures that are not met (the trim
+correction's drift budget and the two stretch rows). The planted start-up fault fails `powerup` as
+it must.
+
+Beyond CI, `make crossings` holds every row at six crossings of process, supply, temperature and
+passives (`doc/crossings.md`), and `make trim-samples` trims 300 mismatch samples at tt
+(`doc/trim_samples.md`). The OTA's chosen and simulated operating points are in `doc/sizing.md`,
+the review of the plan in `doc/design_review.rst`, and each design failure met so far has a note
+in `doc/notes/`.
+
+![Layout of wurtrim_core](doc/wurtrim_core_layout.png)
+
+The drawn core (`doc/wurtrim_core_layout.png`, rendered from the GDS by `make layout-png`): the OTA
+on the left, with the input pair as a common centroid with dummies, the mirror load interdigitated,
+and Cc and Rz beside the second stage; the trim DAC's 6 x 10 unit array with its dummies on the
+right.
 
 ## Pins
 
@@ -57,8 +79,8 @@ and each design failure met so far has a note in `doc/notes/`.
 | trim5 | input | trim sign, static CMOS level: 1 raises the output, 0 lowers it |
 | trim4..trim0 | input | trim magnitude, static CMOS levels, trim4 the MSB; code 0 of either sign injects nothing |
 
-One LSB of trim is about 0.63 mV at the input at tt, and the full scale of each sign runs from 18.0 mV
-(ss_cold) to 21.2 mV (ff_hot) in the same run.
+One LSB of trim is about 0.60 mV at the input at tt, and the full scale of each sign runs from 18.0 mV
+(ss_hot) to 19.2 mV (ff_hot) in the same run.
 
 ## Use
 
@@ -67,12 +89,16 @@ tester procedure and the project's own measurements.
 
 | Command | What it does |
 |---|---|
-| `make` | settling bench at tt through `signoff sim` (`make CORNER=ss_hot` for another corner) |
+| `make` | settling bench at tt through `signoff sim` (`make CORNER=ss_hot` for another corner), on the extracted core |
 | `make test` | the tests in `tests/` |
 | `make gmid` | gm/ID tables of nfet_01v8 and pfet_01v8_lvt at every corner, in `build/gmid` |
 | `make size` | the OTA's chosen and simulated operating points, stage gains and headroom |
 | `make trim NETLIST=path` | the tester procedure on any netlist of the blocks; writes the code and the offsets before and after trim to `build/trim/trim_result.txt` |
-| `make signoff` | the whole sign-off run, as CI runs it |
+| `make layout` | draws `wurtrim_core` with Magic from `layout/wurtrim_core.tcl` into `build/layout/wurtrim_core.gds` |
+| `make layout-png` | renders the GDS with KLayout into `doc/wurtrim_core_layout.png` |
+| `make crossings` | each block's shortest benches at six crossings of process, supply, temperature and passives, outside CI (about 3 minutes) |
+| `make trim-samples` | the tester procedure on 300 mismatch samples at tt, outside CI (about 10 minutes on 8 cores) |
+| `make signoff` | both sign-off runs, as CI runs them |
 | `make pending` | the open items |
 
 The tester procedure reads the closed-loop offset as Vout/2 - Vin at 0.325 V in, with one reading per
@@ -82,20 +108,24 @@ or broken netlist with an error and a non-zero exit.
 
 ## Tools
 
-The project needs ngspice 45 with libngspice, the SKY130 PDK (sky130A under `$PDK_ROOT`), Python 3.11
-with NumPy and pytest, GNU make, and `signoff`, the project's sign-off command. `signoff run`
-prints a verdict on its last line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
-everything that failed stands on the pending list. `.ci/run` installs the Python packages and make,
-builds the tables, runs `make test` and then `signoff run` on `signoff/wurtrim.toml`.
+The project needs ngspice 45 with libngspice, the SKY130 PDK (sky130A under `$PDK_ROOT`), Magic,
+netgen and KLayout (Magic draws the core, and signoff runs all three for DRC, LVS and extraction),
+Python 3.11 with NumPy and pytest, the klayout Python module under `$PYTHON_EXE` for the layout
+picture, GNU make, and `signoff`, the project's sign-off command. `signoff run` prints a verdict on
+its last line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
+stands on the pending list. `.ci/run` installs the Python packages and make, checks that the other
+tools are there, builds the tables and the layout, runs `make test` and then `signoff run` on
+`signoff/wurtrim_core.toml` and on `signoff/wurtrim.toml`.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `netlist/` | one hand-written subcircuit a block, the top level `wurtrim` (wiring only), and `make_trimdac.py`, which types out the DAC's 31 unit sources |
-| `benches/` | ngspice decks, one a row of the specification |
+| `benches/` | ngspice decks, one a row of the specification, and `core_loop.sp` for the core alone |
+| `layout/` | `wurtrim_core.tcl`, the Magic script that draws the core from the kit's device generators, and `render.py` for its picture |
 | `gmid/` | the gm/ID sweep and the sizing script |
-| `wurtrim/` | Python: model headers, the tester procedure and its ngspice session |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | tests of the tester procedure, with inputs in `tests/cases/` |
-| `doc/` | design review, sizing, and notes on each design failure |
+| `wurtrim/` | Python: model headers, the tester procedure and its ngspice session, and the crossings run |
+| `signoff/` | the sign-off configurations (`wurtrim.toml` for every row, `wurtrim_core.toml` for the drawn core), the locked limits and the pending list |
+| `tests/` | tests of the tester procedure and the sizing script, with inputs in `tests/cases/` and the planted faults in `tests/faults/` |
+| `doc/` | design review, sizing, crossings, the 300-sample trim run, the layout picture, and notes on each design failure |

@@ -39,4 +39,6 @@ and `settling` benches at ff_cold and ff_hot.
    on the schematic gave 71.4 dB at tt, 70.5 dB at ss_cold, 71.1 dB at ss_hot, 71.4 dB at ff_cold,
    70.0 dB at ff_hot and 67.5 dB at ff_hot with 1.62 V, with phase margins of 62 to 77 degrees.
    `make size` shows the pair devices 139 mV and more clear of the edge of saturation at ff, 105 C and
-   1.62 V with the full-scale code into n1. Accepted. The extracted figures are in the README.
+   1.62 V with the full-scale code into n1. Accepted. On the drawn core, extracted (the whole
+   `signoff run` at commit e39ba5a), the gain is 70.0 dB at ff_hot, 70.5 dB at ss_cold and 67.5 dB
+   at ff_hot with 1.62 V, and the phase margin 61.3 degrees at ff_hot.

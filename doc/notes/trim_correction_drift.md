@@ -21,15 +21,26 @@ the rest.
 1. The first mix (commit ebf10a1), tuned on a replica of the l 1 pair with the bias block alone:
    -7.9 % to +6.7 % in the whole run.
 2. The mix re-tuned for the w 140 l 2 pair of the cascoded OTA (XMSP w 3.65, XMSC w 5.55, commit
-   4a13adb). On the whole circuit with a fixed correction of 16 LSB (a scratch sweep, not kept) it moved by 2.1 % at worst over
-   tt, ss_hot and ff_cold, without mismatch. Over 300 mismatch samples at tt (`make trim-samples`,
+   4a13adb). On the whole circuit with a fixed correction of 16 LSB (a scratch sweep, not kept) it moved
+   by 2.1 % at worst over tt, ss_hot and ff_cold, without mismatch. Over 300 mismatch samples at tt (`make trim-samples`,
    `doc/trim_samples.md`) it ran from -4.7 % to +3.4 %, with means of -0.4 % to -2.2 %, so the
    mismatch of the small corrections that these samples need adds about 2 % of spread. The trimmed
-   offset there is 0.473 mV at worst.
+   offset there is 0.473 mV at worst. The whole run on the extracted core (commit e39ba5a, 30
+   samples at tt, ss_hot and ff_cold, 184 readings) gave -5.4 % to +3.3 %,
+   with means from -2.9 % (ss_hot, 105 C, 1.62 V) to +0.2 % (ff_cold, 105 C, 1.98 V); the trimmed
+   offset there is 0.50 mV at worst.
+
+The means are low at both ends of temperature (tt: -0.5 % to -1.5 % at -40 C, -1.0 % to -1.7 % at
+105 C), so what is left is curvature with its top near the trim point, plus about 0.5 % from the
+supply. A linear PTAT and CTAT mix only tilts the curve: a larger PTAT share raises one end and
+lowers the other, and cannot lift both.
 
 ## Next
 
 A CTAT current from a substrate PNP's Vbe over a resistor would take the MOS threshold out of it, at
 the cost of a small amplifier in the bias block. The mix itself is two sink widths in `wurtrim_bias`
 (XMSP and XMSC); a third attempt would take the mean of -1 to -2 % out by a slightly larger PTAT
-share, but it cannot take out the spread from mismatch.
+share, but, as the whole run shows, the ends are both low, so it would trade one end against the
+other, and it cannot take out the spread from mismatch either. The drift costs at most about 0.1 mV of
+trimmed offset at the largest correction that the samples use, so the budget stays pending while the
+offset row holds with 1 mV to spare.
