@@ -5,7 +5,7 @@ NETLIST ?= netlist/wurtrim_blocks.spice
 CORNER ?= tt
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all settling gmid size trim trim-samples crossings layout layout-png test signoff pending clean
+.PHONY: all settling gmid size trim trim-samples crossings layout layout-png model model-records plots test signoff pending clean
 
 all: settling
 
@@ -21,10 +21,11 @@ size: gmid
 trim:
 	$(PYTHON) -m wurtrim.trim --netlist $(NETLIST) --corner $(CORNER) --out build/trim
 
-# 300 mismatch samples of the tester procedure at tt, outside CI
+# 300 mismatch samples of the tester procedure at tt, outside CI; each sample's result is kept in build/trim_samples
 trim-samples: layout
 	mkdir -p build
-	signoff sim $(CONFIG) trim --corner tt --samples 300 > build/trim_samples.txt; status=$$?; cat build/trim_samples.txt; exit $$status
+	signoff sim $(CONFIG) trim --corner tt --samples 300 > build/trim_samples.txt; status=$$?; cat build/trim_samples.txt; \
+	rm -rf build/trim_samples; cp -r build/signoff/wurtrim.sim.trim/spec/trim build/trim_samples; exit $$status
 
 # each block's shortest benches at the crossings of process, supply, temperature and passives, outside CI
 crossings: layout
@@ -37,6 +38,24 @@ layout:
 	cd build/layout && $(MAGIC) $(CURDIR)/layout/wurtrim_core.tcl < /dev/null
 	test -s build/layout/wurtrim_core.gds
 
+# the Verilog-A model of the core, compiled for ngspice
+model: build/model/wurtrim_core.osdi
+
+build/model/wurtrim_core.osdi: model/wurtrim_core.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
+# records too long for CI, on the model fitted at tt: the offset over all 64 codes and a long step train
+model-records: layout model
+	signoff sim $(CONFIG) model --corner tt
+	rm -rf build/model/fit_tt
+	cp -r build/signoff/wurtrim.sim.model/spec/model/tt build/model/fit_tt
+	$(PYTHON) -m wurtrim.records --run build/model/fit_tt --out build/model/records
+
+# the datasheet's curves in doc/, after make trim-samples and make model-records
+plots: layout model
+	$(PYTHON) -m wurtrim.plots --out doc --work build/plots
+
 # the layout picture in doc/, generated from the GDS
 layout-png: layout
 	$(PYTHON_EXE) layout/render.py --gds build/layout/wurtrim_core.gds --out doc/wurtrim_core_layout.png
@@ -44,7 +63,7 @@ layout-png: layout
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: layout
+signoff: layout model
 	signoff run signoff/wurtrim_core.toml
 	signoff run $(CONFIG)
 

@@ -13,5 +13,12 @@ cload vout 0 2p
 ac lin 1 1meg 1meg
 let psrr_1mhz_db = -vdb(vout)
 echo "psrr_1mhz_db = $&psrr_1mhz_db"
+
+* the curve for the datasheet, written into the run's folder
+ac dec 10 1k 1g
+let psrr_db = -vdb(vout)
+set wr_singlescale
+set wr_vecnames
+wrdata psrr_curve.txt psrr_db
 .endc
 .end

@@ -1,0 +1,73 @@
+* Wurtrim model fit: the core in its closed loop, read by four AC excitations and at three trim codes
+* Run by the model bench (python3 -m wurtrim.model) on the blocks' transistors, and again with the
+* Verilog-A model in place of wurtrim_core. Each copy is the whole circuit with its own bias and divider,
+* so every copy sits at the same operating point; a zero-volt source senses the core's output current.
+.include ../netlist/wurtrim.spice
+
+.param vdd=1.8
+.param vin_dc=0.325
+
+.subckt fit_loop vdd vcore vin inn fb cout vout t5 t4 t3 t2 t1 t0
+xbias vdd 0 vbp vbt wurtrim_bias
+xcore vcore 0 vin inn cout vbp vbt t5 t4 t3 t2 t1 t0 wurtrim_core
+xdivider vout fb 0 wurtrim_divider
+cload vout 0 2p
+.ends fit_loop
+
+vsupply vdd 0 {vdd}
+vsource source 0 {vin_dc}
+vhigh high 0 {vdd}
+
+* v: Tian's voltage injection at inn; the core has its own supply source, for its current
+vcore vcore 0 {vdd}
+rsource_v source vin_v 1k
+xv vdd vcore vin_v inn_v fb_v cout_v vout_v 0 0 0 0 0 0 fit_loop
+vsense_v cout_v vout_v 0
+vprobe_v inn_v fb_v dc 0 ac 1
+
+* i: Tian's current injection at inn
+rsource_i source vin_i 1k
+xi vdd vdd vin_i inn_i fb_i cout_i vout_i 0 0 0 0 0 0 fit_loop
+vsense_i cout_i vout_i 0
+vprobe_i inn_i fb_i dc 0 ac 0
+iprobe_i 0 inn_i dc 0 ac 1
+
+* o: a current into the output
+rsource_o source vin_o 1k
+xo vdd vdd vin_o fb_o fb_o cout_o vout_o 0 0 0 0 0 0 fit_loop
+vsense_o cout_o vout_o 0
+iout_o 0 vout_o dc 0 ac 1
+
+* s: the source, for the closed loop's response and the capacitance at inp
+vsource_s source_s 0 dc {vin_dc} ac 1
+rsource_s source_s vin_s 1k
+xs vdd vdd vin_s fb_s fb_s cout_s vout_s 0 0 0 0 0 0 fit_loop
+vsense_s cout_s vout_s 0
+
+* lower and raise: the full-scale code of each sign, at DC
+rsource_l source vin_l 1k
+xl vdd vdd vin_l fb_l fb_l cout_l vout_l 0 high high high high high fit_loop
+vsense_l cout_l vout_l 0
+rsource_r source vin_r 1k
+xr vdd vdd vin_r fb_r fb_r cout_r vout_r high high high high high high fit_loop
+vsense_r cout_r vout_r 0
+
+.control
+op
+let offset_code0_mv = (v(vout_v) / 2 - v(vin_v)) * 1e3
+let offset_lower_mv = (v(vout_l) / 2 - v(vin_l)) * 1e3
+let offset_raise_mv = (v(vout_r) / 2 - v(vin_r)) * 1e3
+let core_supply_ma = -i(vcore) * 1e3
+let output_dc = v(vout_v)
+echo "offset_code0_mv = $&offset_code0_mv"
+echo "offset_lower_mv = $&offset_lower_mv"
+echo "offset_raise_mv = $&offset_raise_mv"
+echo "core_supply_ma = $&core_supply_ma"
+echo "output_dc = $&output_dc"
+
+ac dec 40 1k 10g
+set wr_singlescale
+set wr_vecnames
+wrdata model_fit_ac.txt v(vin_v) v(inn_v) v(fb_v) v(cout_v) i(vsense_v) i(vprobe_v) v(vin_i) v(inn_i) v(fb_i) i(vprobe_i) v(vin_o) v(fb_o) v(cout_o) i(vsense_o) v(source_s) v(vin_s) v(cout_s) v(fb_s)
+.endc
+.end
