@@ -1,4 +1,4 @@
-* Wurtrim model fit: a 0.15 V input step and back, for the slew and common-mode limits
+* Wurtrim model fit: a 0.15 V input step and back, for the slew limits that the model bench fits
 * Run by the model bench on the transistors and on the model; the bench writes out its waveform.
 .include ../netlist/wurtrim.spice
 

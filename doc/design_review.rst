@@ -6,7 +6,8 @@ where a failing case could be shown. A second reading of the plan and the specif
 R12. R13 to R16 are the cases that simulation of the first circuit turned up. The cascoded second
 stage that mends R13 changed the plan, so it was read once more, from the specification and the
 changed plan alone, with its headroom, stability and start-up worked through at the worst corner with
-the real loads; that reading added R17 to R21 and found no blocking fault. The table keeps each case,
+the real loads; that reading added R17 to R21 and found no blocking fault. R22 is the model's miss
+against the transistors. The table keeps each case,
 how bad it is, what was done, and the test or run that covers it.
 
 .. list-table::
@@ -37,7 +38,8 @@ how bad it is, what was done, and the test or run that covers it.
      - medium
      - 1.3 mV budget; the trim reference mixes PTAT and CTAT currents so the correction tracks gm1.
      - The ``trim`` bench prints ``correction_drift_pct``, ``full_scale_mv`` and ``lsb_mv`` for every
-       sample. The 300-sample run at tt is not made yet (``signoff/pending``).
+       sample; ``make trim-samples`` (300 samples at tt, ``doc/trim_samples.md``). The drift misses
+       its 3 % budget and stands in ``signoff/pending``.
    * - R4
      - The reading Vout/2 - Vin holds the divider's ratio error, which a 0.35 um divider makes
        3.5 mV (1 sigma) and the trim then builds into the amplifier.
@@ -54,8 +56,11 @@ how bad it is, what was done, and the test or run that covers it.
    * - R6
      - A model without input capacitance loses the feedback pole and about 10 degrees of margin.
      - high
-     - The model will carry input capacitances and an output resistance.
-     - Not built yet: the model (``signoff/pending``).
+     - The model has a capacitance at each input and an output resistance, fitted per corner from
+       the transistors (``doc/model.md``).
+     - The ``model`` bench in ``signoff run`` runs ``stability`` with the model in place of the core
+       and prints both margins: the model's is 0.4 to 2.2 degrees above the transistors' at every
+       corner on the extracted core.
    * - R7
      - A trimmed offset of -0.2 mV, or a model 8 % fast, meets a lone max only by its sign.
      - medium
@@ -66,8 +71,8 @@ how bad it is, what was done, and the test or run that covers it.
      - medium
      - Circuit faults go in blocks that stay schematic, the core's fault in its layout script.
      - ``startup_gate_off`` patches the bias block and must fail ``powerup``; the layout fault
-       patches ``layout/wurtrim_core.tcl`` and must fail LVS. The bias-resistor fault is not built
-       yet (``signoff/pending``).
+       patches ``layout/wurtrim_core.tcl`` and must fail LVS; ``bias_resistor_swapped`` patches the
+       bias block and must fail ``supply_current``, and moves the model's fitted GBW and slew.
    * - R9
      - Noise at ss_hot is about 16 nV/rtHz against the 15 nV/rtHz stretch row.
      - low
@@ -154,3 +159,11 @@ how bad it is, what was done, and the test or run that covers it.
      - low
      - None; it is a stretch row, reported as it falls.
      - ``noise`` at every corner in ``signoff run``.
+   * - R22
+     - The model's settling time misses the transistors' by 16.7 % at ff_cold (short, falling edge)
+       and 30.9 % at ff_hot (long, falling edge): at the fast corners the fitted pole pair rings by
+       about 1 mV where the transistors are already settled.
+     - medium
+     - None after four recorded attempts (``doc/notes/model_settling.md``); the row stands in
+       ``signoff/pending`` with its figures.
+     - ``model_settling`` at every corner in ``signoff run`` (the ``model`` bench).
