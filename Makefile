@@ -5,6 +5,7 @@ NETLIST ?= netlist/wurtrim_blocks.spice
 CORNER ?= tt
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
+.DELETE_ON_ERROR:
 .PHONY: all settling gmid size trim trim-samples crossings layout layout-png model model-records plots test signoff pending clean
 
 all: settling
@@ -31,12 +32,15 @@ trim-samples: layout
 crossings: layout
 	$(PYTHON) -m wurtrim.crossings --out build/crossings
 
-# the drawn core; Magic exits 0 even when the script fails, so the GDS is checked afterwards
-layout:
-	rm -f build/layout/wurtrim_core.gds
+# the drawn core, redrawn only when its script changes, so that targets run side by side share one GDS;
+# Magic exits 0 even when the script fails, so the GDS is checked afterwards
+layout: build/layout/wurtrim_core.gds
+
+build/layout/wurtrim_core.gds: layout/wurtrim_core.tcl
+	rm -f $@
 	mkdir -p build/layout
 	cd build/layout && $(MAGIC) $(CURDIR)/layout/wurtrim_core.tcl < /dev/null
-	test -s build/layout/wurtrim_core.gds
+	test -s $@
 
 # the Verilog-A model of the core, compiled for ngspice
 model: build/model/wurtrim_core.osdi

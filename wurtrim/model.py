@@ -20,6 +20,7 @@ from pathlib import Path
 
 from . import kit, measure
 from .kit import SimulationError
+from .trim import subcircuits
 
 BENCHES = kit.ROOT / "benches"
 TOP = kit.ROOT / "netlist" / "wurtrim.spice"
@@ -121,10 +122,6 @@ class Runner:
         folder = self.folder / name
         log = kit.run(self.deck(bench, parameters, extra), folder, name)
         return folder, kit.values(log)
-
-
-def subcircuits(path):
-    return [name.lower() for name in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", Path(path).read_text(errors="replace"))]
 
 
 def only(found, name, count=1):
