@@ -1,10 +1,15 @@
 # Wurtrim
 
-Wurtrim is a trimmed single-ended driver amplifier for SKY130 (sky130A). It buffers a resistive bridge
-sensor into a 10-bit sampling ADC with a closed-loop gain of 2, driving the ADC's 2 pF sampling
+Wurtrim is a trimmed single-ended driver amplifier IP for SKY130 (sky130A). It buffers a resistive
+bridge sensor into a 10-bit sampling ADC with a closed-loop gain of 2, driving the ADC's 2 pF sampling
 capacitor, from 1.62 V to 1.98 V and from -40 C to 105 C. Its main figure is settling: a 0.4 V to
 0.9 V output step settles to 0.1 % within 80 ns. A 6-bit sign-magnitude current DAC trims its offset,
-and the chip's tester finds the code with a binary search (`make trim`).
+and the chip's tester finds the code with a binary search (`make trim`). The datasheet for the chip
+team that places it is `doc/datasheet.md`.
+
+The IP has no on-chip logic: its trim pins are static levels from the chip's fuses, with no clock,
+register or state machine behind them, so the logic items of the sign-off check (a self-checking
+logic bench, a reset test, the digital flow and a logic fault) do not apply.
 
 ```
                 +-----------------+  vbp  +------------------------------+
@@ -21,14 +26,15 @@ and the chip's tester finds the code with a binary search (`make trim`).
 
 ## Results
 
-The figures below come from two whole runs at commit e39ba5a, over the five corners of the
-specification: `signoff run signoff/wurtrim.toml` (every row of the specification) and
-`signoff run signoff/wurtrim_core.toml` (the drawn core alone). In the first, the core `wurtrim_core`
+The figures below come from two whole runs over the five corners of the specification:
+`signoff run signoff/wurtrim.toml` at commit 277e491 (every row of the specification) and
+`signoff run signoff/wurtrim_core.toml` at commit 527719d (the drawn core alone; its script and
+configuration are the same at both commits). In the first, the core `wurtrim_core`
 is its layout, extracted by Magic with capacitance only, while the bias block and the divider are
 their schematics with estimated wire loads; signoff's own table therefore says "on the schematic"
 for every row, naming those two blocks. The worst corner is named. Trim rows are the worst of 30
 mismatch samples at tt, ss_hot and ff_cold, each read at 1.62 V and 1.98 V and at -40 C and 105 C
-after a trim at 27 C and 1.8 V.
+after a trim at 27 C and 1.8 V. The model's row compares the Verilog-A model with the extracted core.
 
 | Row | Limit | Worst (where) | Typical (tt) | Netlist | Status |
 |---|---|---|---|---|---|
@@ -42,7 +48,7 @@ after a trim at 27 C and 1.8 V.
 | Trim range of each sign | 15 mV min | 18.0 mV (ss_hot) | 18.6 mV | core extracted | met |
 | Bias within 2 % after the supply ramp | 2 us max | 0 us (settled before the ramp ended, every corner) | 0 us | schematic (bias) | met |
 | Supply current, typical | 1.2 mA max | | 0.472 mA | core extracted | met |
-| Model settling against the transistors | 15 % max | | | | not built, pending |
+| Model settling against the transistors | 15 % max | 30.9 % (ff_hot, falling); 16.7 % (ff_cold) | 13.1 % | model against core extracted | missed at ff_cold and ff_hot, pending after four attempts |
 | Noise at 1 MHz (stretch) | 15 nV/rtHz max | 23.0 nV/rtHz (ss_hot) | 18.9 nV/rtHz | core extracted | missed, stretch |
 | PSRR at 1 MHz (stretch) | 40 dB min | 34.4 dB (ss_hot) | 36.4 dB | core extracted | missed, stretch |
 | Core alone: phase margin with ideal bias currents | 55 deg min | 61.1 deg (ff_hot) | | core extracted | met |
@@ -50,16 +56,21 @@ after a trim at 27 C and 1.8 V.
 
 The verdict of the core's run is SIGNOFF PASS (core area 10136 um^2, 1.39 pF of extracted wiring
 capacitance), with the planted layout fault caught. The whole run's verdict is SIGNOFF OPEN: the one
-failing row, the model's settling, stands in `signoff/pending` with the parts not built yet (the
-Verilog-A model and the bias-resistor fault) and the project figures that are not met (the trim
-correction's drift budget and the two stretch rows). The planted start-up fault fails `powerup` as
-it must.
+failing row, the model's settling at the two fast corners, stands in `signoff/pending` with its
+figures, beside the project figures that are not met (the trim correction's drift budget and the two
+stretch rows). Both planted circuit faults are caught: the start-up device's gate tied off fails
+`powerup`, and the beta multiplier's resistor with its width and length swapped fails
+`supply_current`, and on the model bench at tt (a patched copy at commit 277e491) it moves the
+fitted GBW from 41.2 to 159 MHz and the slew limits from 36.5 and 34.0 to 86.7 and 126 V/us.
 
+The model (`model/wurtrim_core.va`, `doc/model.md`) holds the loop's phase margin within 2.2 degrees
+of the transistors' at every corner, and its settling time within 13.1 % at tt, ss_cold and ss_hot.
 Beyond CI, `make crossings` holds every row at six crossings of process, supply, temperature and
-passives (`doc/crossings.md`), and `make trim-samples` trims 300 mismatch samples at tt
-(`doc/trim_samples.md`). The OTA's chosen and simulated operating points are in `doc/sizing.md`,
-the review of the plan in `doc/design_review.rst`, and each design failure met so far has a note
-in `doc/notes/`.
+passives (`doc/crossings.md`), `make trim-samples` trims 300 mismatch samples at tt
+(`doc/trim_samples.md`), and `make model-records` runs the model over all 64 trim codes and a
+100-step train (`doc/model.md`). The OTA's chosen and simulated operating points are in
+`doc/sizing.md`, the review of the plan in `doc/design_review.rst`, and each design failure met has
+a note in `doc/notes/`.
 
 ![Layout of wurtrim_core](doc/wurtrim_core_layout.png)
 
@@ -85,7 +96,7 @@ One LSB of trim is about 0.60 mV at the input at tt, and the full scale of each 
 ## Use
 
 `make` runs the main job, the settling bench at the typical corner. `make test` runs the tests of the
-tester procedure and the project's own measurements.
+tester procedure, the sizing script and the model fit's measurements.
 
 | Command | What it does |
 |---|---|
@@ -97,7 +108,10 @@ tester procedure and the project's own measurements.
 | `make layout` | draws `wurtrim_core` with Magic from `layout/wurtrim_core.tcl` into `build/layout/wurtrim_core.gds` |
 | `make layout-png` | renders the GDS with KLayout into `doc/wurtrim_core_layout.png` |
 | `make crossings` | each block's shortest benches at six crossings of process, supply, temperature and passives, outside CI (about 3 minutes) |
-| `make trim-samples` | the tester procedure on 300 mismatch samples at tt, outside CI (about 10 minutes on 8 cores) |
+| `make trim-samples` | the tester procedure on 300 mismatch samples at tt, outside CI (about 10 minutes on 8 cores); each sample's result is kept in `build/trim_samples` |
+| `make model` | compiles the Verilog-A model `model/wurtrim_core.va` with OpenVAF into `build/model/wurtrim_core.osdi` |
+| `make model-records` | fits the model at tt and runs it over all 64 trim codes and a 100-step train, outside CI (about 5 minutes) |
+| `make plots` | the datasheet's curves in `doc/*.png`, after `make trim-samples` and `make model-records` (about 15 minutes) |
 | `make signoff` | both sign-off runs, as CI runs them |
 | `make pending` | the open items |
 
@@ -110,11 +124,12 @@ or broken netlist with an error and a non-zero exit.
 
 The project needs ngspice 45 with libngspice, the SKY130 PDK (sky130A under `$PDK_ROOT`), Magic,
 netgen and KLayout (Magic draws the core, and signoff runs all three for DRC, LVS and extraction),
-Python 3.11 with NumPy and pytest, the klayout Python module under `$PYTHON_EXE` for the layout
-picture, GNU make, and `signoff`, the project's sign-off command. `signoff run` prints a verdict on
-its last line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
-stands on the pending list. `.ci/run` installs the Python packages and make, checks that the other
-tools are there, builds the tables and the layout, runs `make test` and then `signoff run` on
+OpenVAF (it compiles the Verilog-A model for ngspice), Python 3.11 with NumPy and pytest, the klayout
+Python module under `$PYTHON_EXE` for the layout picture, matplotlib for `make plots` alone, GNU make,
+and `signoff`, the project's sign-off command. `signoff run` prints a verdict on its last line, and
+only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on the pending
+list. `.ci/run` installs the Python packages and make, checks that the other tools are there, builds
+the tables, the layout and the compiled model, runs `make test` and then `signoff run` on
 `signoff/wurtrim_core.toml` and on `signoff/wurtrim.toml`.
 
 ## Layout of the repository
@@ -122,10 +137,11 @@ tools are there, builds the tables and the layout, runs `make test` and then `si
 | Folder | Contents |
 |---|---|
 | `netlist/` | one hand-written subcircuit a block, the top level `wurtrim` (wiring only), and `make_trimdac.py`, which types out the DAC's 31 unit sources |
-| `benches/` | ngspice decks, one a row of the specification, and `core_loop.sp` for the core alone |
+| `benches/` | ngspice decks, one a row of the specification, `core_loop.sp` for the core alone, and the model fit's two decks (`model_fit.sp`, `model_step_large.sp`) |
+| `model/` | `wurtrim_core.va`, the Verilog-A model of the core |
 | `layout/` | `wurtrim_core.tcl`, the Magic script that draws the core from the kit's device generators, and `render.py` for its picture |
 | `gmid/` | the gm/ID sweep and the sizing script |
-| `wurtrim/` | Python: model headers, the tester procedure and its ngspice session, and the crossings run |
+| `wurtrim/` | Python: model headers, the tester procedure and its ngspice session, the crossings run, the model bench and its measurements, the model records, and the plot generator |
 | `signoff/` | the sign-off configurations (`wurtrim.toml` for every row, `wurtrim_core.toml` for the drawn core), the locked limits and the pending list |
-| `tests/` | tests of the tester procedure and the sizing script, with inputs in `tests/cases/` and the planted faults in `tests/faults/` |
-| `doc/` | design review, sizing, crossings, the 300-sample trim run, the layout picture, and notes on each design failure |
+| `tests/` | tests of the tester procedure, the sizing script and the model fit's measurements, with inputs in `tests/cases/` and the planted faults in `tests/faults/` |
+| `doc/` | the datasheet and its curves (generated by `make plots`), the model, design review, sizing, crossings, the 300-sample trim run, the layout picture, and notes on each design failure |

@@ -64,8 +64,32 @@ The measurements in Python (`wurtrim/measure.py`) have their tests in `tests/tes
 codes) and `build/model/records/step_train.csv` (a fixed-seed train of 100 input steps between 0.2 V
 and 0.45 V, 300 ns apart, with the time each takes to settle into a 0.5 mV band).
 
-RESULTS_RECORDS
+From `make model-records` at commit 527719d (the model fitted at tt on the extracted core):
+
+- Offset over all 64 codes: from -18.29 mV (sign 0, magnitude 31) to +19.11 mV (sign 1, magnitude 31),
+  +0.51 mV at magnitude 0 of either sign. At the twelve codes read on the extracted core as well
+  (magnitudes 0, 4, 8, 16, 24 and 31 of each sign) the model is within 0.035 mV of the transistors;
+  the model's steps are equal by construction, so that 0.035 mV is the largest deviation of the drawn
+  DAC from a straight line through its end points at those codes.
+- Step train: 100 steps from 1.6 mV to 0.465 V at the output, each settling into the 0.5 mV band in
+  6.9 to 38.2 ns (median 34.4 ns); the four steps over 0.4 V take 36.7 to 38.2 ns. These are the
+  model's times, which at tt read 13 % short of the transistors' on the rising edge and 12 % long on
+  the falling one (below).
 
 ## How well it agrees
 
-RESULTS_AGREEMENT
+From the whole run `signoff run signoff/wurtrim.toml` at commit 277e491 (model bench, extracted core):
+
+| Corner | Settling error, rising / falling | Phase margin, transistors at 0.2 / 0.45 V in, model | Fitted gbw, f2, q2, fz | Fitted slew, rising / falling |
+|---|---|---|---|---|
+| tt | 13.1 % / 11.6 % | 69.6 / 69.2, 70.7 deg | 41.2 MHz, 85.7 MHz, 1.25, 67.1 MHz | 36.5 / 34.0 V/us |
+| ss_cold | 3.4 % / 9.4 % | 75.2 / 74.5, 75.6 deg | 32.3 MHz, 72.0 MHz, 1.13, 47.1 MHz | 23.7 / 22.9 V/us |
+| ss_hot | 7.0 % / 3.8 % | 72.7 / 72.6, 73.9 deg | 32.4 MHz, 70.1 MHz, 1.36, 50.5 MHz | 34.9 / 32.4 V/us |
+| ff_cold | 1.2 % / 16.7 % | 64.2 / 63.6, 65.8 deg | 56.0 MHz, 105.5 MHz, 1.08, 84.8 MHz | 40.2 / 37.6 V/us |
+| ff_hot | 14.5 % / 30.9 % | 61.3 / 61.3, 63.3 deg | 53.6 MHz, 100.2 MHz, 1.52, 114.6 MHz | 49.3 / 44.8 V/us |
+
+The row `model_settling` (15 % at most) is met at tt, ss_cold and ss_hot and missed at ff_cold and
+ff_hot; it stands in `signoff/pending`, and `doc/notes/model_settling.md` records the four attempts.
+The fitted slew limits are lower than the transistors' steepest slopes on the settling step
+(49.7 / 51.1 V/us at tt) because the model reaches its limit only as tanh does; on the settling step
+the model's steepest slopes come within 2 % (rising) and 10 % (falling) of the transistors' at tt.
