@@ -178,3 +178,16 @@ def test_model_deck_swaps_the_core_and_keeps_the_header_supply(tmp_path):
     assert f"pre_osdi {osdi.resolve()}" in deck and ".param vdd=1.8" not in deck
     transistors = runner.deck("settling.sp")
     assert "wurtrim_core_model" not in transistors and "pre_osdi" not in transistors
+
+
+def test_fit_reading_refuses_a_data_file_without_a_vector(tmp_path):
+    # the closed loop's copy is missing from the data file
+    (tmp_path / "model_fit_ac.txt").write_text(" frequency v(vin_v) v(vin_v)\n 1e3 0 0\n 2e3 0 0\n")
+    found = {"offset_code0_mv": [0.5], "offset_lower_mv": [-18.0], "offset_raise_mv": [19.0], "core_supply_ma": [0.45]}
+    with pytest.raises(SimulationError, match="lacks the vector"):
+        model.read_fit(tmp_path, found)
+
+
+def test_fit_reading_refuses_a_log_without_its_offsets(tmp_path):
+    with pytest.raises(SimulationError, match="offset_code0_mv"):
+        model.only({}, "offset_code0_mv")

@@ -30,6 +30,20 @@ the rest.
    with means from -2.9 % (ss_hot, 105 C, 1.62 V) to +0.2 % (ff_cold, 105 C, 1.98 V); the trimmed
    offset there is 0.50 mV at worst.
 
+3. The PTAT share moved both ways, to test whether a tilt brings the spread inside 3 % (not kept).
+   `signoff sim signoff/wurtrim.toml trim --corner C --schematic` at tt, ss_hot and ff_cold (30 samples
+   each, read at both ends of supply and temperature) on copies of commit a7d67db with only XMSP's
+   width changed, all three blocks as schematics:
+
+   | XMSP width | Drift, lowest to highest | Outside 3 % | Means at tt, ss_hot, ff_cold | Worst trimmed offset |
+   |---|---|---|---|---|
+   | 3.65 um (as built) | -5.27 % to +3.25 % | 22 of 120 | -1.27, -1.54, -0.84 % | 0.483 mV |
+   | 3.80 um (more PTAT) | -4.90 % to +2.92 % | 24 of 112 | -1.20, -1.50, -0.79 % | 0.519 mV |
+   | 3.50 um (less PTAT) | -7.78 % to +3.79 % | 22 of 132 | -1.31, -1.74, -0.91 % | 0.447 mV |
+
+   Neither tilt brings the readings inside 3 %, and the means hardly move, as the curvature below
+   predicts; the width stays at 3.65 um.
+
 The means are low at both ends of temperature (tt: -0.5 % to -1.5 % at -40 C, -1.0 % to -1.7 % at
 105 C), so what is left is curvature with its top near the trim point, plus about 0.5 % from the
 supply. A linear PTAT and CTAT mix only tilts the curve: a larger PTAT share raises one end and
@@ -39,8 +53,7 @@ lowers the other, and cannot lift both.
 
 A CTAT current from a substrate PNP's Vbe over a resistor would take the MOS threshold out of it, at
 the cost of a small amplifier in the bias block. The mix itself is two sink widths in `wurtrim_bias`
-(XMSP and XMSC); a third attempt would take the mean of -1 to -2 % out by a slightly larger PTAT
-share, but, as the whole run shows, the ends are both low, so it would trade one end against the
-other, and it cannot take out the spread from mismatch either. The drift costs at most about 0.1 mV of
+(XMSP and XMSC); attempt 3 moved the PTAT share both ways and, as the curvature predicts, only traded
+one end against the other, and it cannot take out the spread from mismatch either. The drift costs at most about 0.1 mV of
 trimmed offset at the largest correction that the samples use, so the budget stays pending while the
 offset row holds with 1 mV to spare.
