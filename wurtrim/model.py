@@ -20,13 +20,12 @@ from pathlib import Path
 
 from . import kit, measure
 from .kit import SimulationError
-from .trim import subcircuits
+from .trim import FULL_SCALE, subcircuits
 
 BENCHES = kit.ROOT / "benches"
 TOP = kit.ROOT / "netlist" / "wurtrim.spice"
 PROBE = BENCHES / "loop_probe.inc"
 MODEL_CELL = "wurtrim_core_model"
-MAGNITUDE_FULL_SCALE = 31
 WAVE_LINES = ["set wr_singlescale", "set wr_vecnames", "wrdata wave.txt v(vout)"]
 # The edges of each step deck: start, and the end of the window in which its slope is read.
 STEP_EDGES = {"rise": (20e-9, 165e-9), "fall": (170e-9, 315e-9)}
@@ -136,7 +135,6 @@ class FitReading:
     """What one run of benches/model_fit.sp says about the core in its loop."""
 
     frequency: object
-    gain: object
     loaded_gain: object
     load_admittance: object
     impedance: object
@@ -158,11 +156,10 @@ def read_fit(folder, found):
     try:
         vd_v = data["v(vin_v)"] - data["v(inn_v)"]
         vd_o = data["v(vin_o)"] - data["v(fb_o)"]
-        gain, impedance = measure.two_port(vd_v, data["i(vsense_v)"], data["v(cout_v)"],
+        _, impedance = measure.two_port(vd_v, data["i(vsense_v)"], data["v(cout_v)"],
                                            vd_o, data["i(vsense_o)"], data["v(cout_o)"])
         return FitReading(
             frequency=data["frequency"].real,
-            gain=gain,
             loaded_gain=data["v(cout_v)"] / vd_v,
             load_admittance=data["i(vsense_v)"] / data["v(cout_v)"],
             impedance=impedance,
@@ -202,16 +199,16 @@ def small_signal_fit(reading):
         a0=a0, gbw=gbw, f2=f2, q2=q2, fz=fz, sr_rise=math.inf, sr_fall=math.inf,
         cinp=max(capacitance(reading.inp_admittance), 0.0),
         cinn=max(capacitance(reading.inn_admittance), 0.0),
-        rout=rout, vos0=code0, lsb_lower=(code0 - lower) / MAGNITUDE_FULL_SCALE,
-        lsb_raise=(raise_ - code0) / MAGNITUDE_FULL_SCALE, iq=reading.core_supply)
+        rout=rout, vos0=code0, lsb_lower=(code0 - lower) / FULL_SCALE,
+        lsb_raise=(raise_ - code0) / FULL_SCALE, iq=reading.core_supply)
 
 
 def corrected_offsets(parameters, wanted_mv, got_mv):
     """The offset and LSBs moved by what the model's loop read against what the transistors' did."""
     (want0, want_lower, want_raise), (got0, got_lower, got_raise) = ((value * 1e-3 for value in mv) for mv in (wanted_mv, got_mv))
     return replace(parameters, vos0=parameters.vos0 + want0 - got0,
-                   lsb_lower=parameters.lsb_lower + ((want0 - want_lower) - (got0 - got_lower)) / MAGNITUDE_FULL_SCALE,
-                   lsb_raise=parameters.lsb_raise + ((want_raise - want0) - (got_raise - got0)) / MAGNITUDE_FULL_SCALE)
+                   lsb_lower=parameters.lsb_lower + ((want0 - want_lower) - (got0 - got_lower)) / FULL_SCALE,
+                   lsb_raise=parameters.lsb_raise + ((want_raise - want0) - (got_raise - got0)) / FULL_SCALE)
 
 
 def slopes(folder, edges):

@@ -14,7 +14,7 @@ import numpy as np
 
 from . import kit, measure, model
 from .kit import SimulationError
-from .trim import FULL_SCALE, MAGNITUDE_BITS, TRIM_VIN, code_of
+from .trim import FULL_SCALE, MAGNITUDE_BITS, TRIM_VIN, code_of, split
 
 # codes at which the transistors are read beside the model: both signs, spread over the magnitude
 SPOT_CODES = [code_of(sign, magnitude) for sign in (0, 1) for magnitude in (0, 4, 8, 16, 24, FULL_SCALE)]
@@ -113,7 +113,8 @@ def main(argv=None):
         theirs = offsets(runner, None, SPOT_CODES, "trim_transistors")
         rows = ["code,sign,magnitude,offset_model_mv,offset_transistor_mv"]
         for code in codes:
-            rows.append(f"{code},{code >> MAGNITUDE_BITS},{code & FULL_SCALE},{ours[code]:.4f},"
+            sign, magnitude = split(code)
+            rows.append(f"{code},{sign},{magnitude},{ours[code]:.4f},"
                         + (f"{theirs[code]:.4f}" if code in theirs else ""))
         (out / "trim_sweep.csv").write_text("\n".join(rows) + "\n")
         miss = max(abs(ours[code] - theirs[code]) for code in SPOT_CODES)
