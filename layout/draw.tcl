@@ -52,6 +52,86 @@ proc draw::generate {name type params} {
     sky130::${type}_draw [dict merge [sky130::${type}_defaults] $params]
 }
 
+# Place a cell with its origin at a point.
+proc draw::put {name x y {orient ""}} {
+    centred $x $y 0 0
+    if {$orient eq ""} {
+        getcell $name child 0 0
+    } else {
+        getcell $name $orient child 0 0
+    }
+}
+
+# Transistors. A block's device cell holds one generator instance; its geometry goes into the calling
+# namespace's devices dict, from which the block places it and finds its diffusion strips and gates.
+proc draw::device {name type params} {
+    namespace upvar [uplevel 1 {namespace current}] devices devices
+    generate $name $type $params
+    if {![string match *fet* $type]} {
+        return
+    }
+    set params [dict merge [sky130::${type}_defaults] $params]
+    set l [dict get $params l]
+    set nf [dict get $params nf]
+    set pmos [string match *pfet* $type]
+    set gate [expr {$pmos ? 0.32 : 0.275}]
+
+    # With gate contacts on one side only, the generator centres the device's outline and not its
+    # diffusion, which then sits this far from the cell's origin.
+    set shift [expr {$pmos ? 0.18 : 0.155}]
+    set topc [dict get $params topc]
+    set botc [dict get $params botc]
+    set offset [expr {$topc == $botc ? 0 : ($topc ? -$shift : $shift)}]
+
+    dict set devices $name [dict create w [dict get $params w] l $l nf $nf offset $offset \
+        pitch [expr {$l + 0.29}] gate $gate width [expr {$nf * ($l + 0.29) + 0.29}]]
+}
+
+# Place a transistor by the left edge of its diffusion and its centre line, and return its geometry.
+proc draw::put_mos {name left y} {
+    namespace upvar [uplevel 1 {namespace current}] devices devices
+    set info [dict get $devices $name]
+    set width [dict get $info width]
+    set x [expr {$left + $width / 2.0}]
+    put $name $x [expr {$y - [dict get $info offset]}]
+    set half [expr {[dict get $info w] / 2.0}]
+    dict set info x $x
+    dict set info y $y
+    dict set info left $left
+    dict set info right [expr {$left + $width}]
+    dict set info bottom [expr {$y - $half}]
+    dict set info top [expr {$y + $half}]
+    return $info
+}
+
+# The x of a transistor's diffusion strip k, counted from its left edge.
+proc draw::strip_x {info k} {
+    set nf [dict get $info nf]
+    return [expr {[dict get $info x] + ($k - $nf / 2.0) * [dict get $info pitch]}]
+}
+
+# The y of a transistor's gate contacts on one side.
+proc draw::band_y {info side} {
+    set offset [expr {[dict get $info w] / 2.0 + [dict get $info gate]}]
+    if {$side eq "top"} {
+        return [expr {[dict get $info y] + $offset}]
+    }
+    return [expr {[dict get $info y] - $offset}]
+}
+
+# Connect the even (parity 0) or odd (parity 1) diffusion strips to a metal2 track, which runs
+# from x1 to x2 where they are given and over the strips' vias where not.
+proc draw::strap {info parity y {x1 ""} {x2 ""}} {
+    set xs {}
+    for {set k $parity} {$k <= [dict get $info nf]} {incr k 2} {
+        lappend xs [strip_x $info $k]
+        via1 [lindex $xs end] $y
+    }
+    if {$x1 eq ""} {set x1 [expr {[lindex $xs 0] - 0.13}]}
+    if {$x2 eq ""} {set x2 [expr {[lindex $xs end] + 0.13}]}
+    hwire metal2 $x1 $x2 $y 0.5
+}
+
 # A tap bar: diffusion, local interconnect and metal1, with one long contact down its middle
 proc draw::tap_bar {tap contact x1 y1 x2 y2} {
     rect $tap $x1 $y1 $x2 $y2

@@ -72,27 +72,6 @@ namespace eval bias {
 
 # Device cells
 
-# Each device cell holds one generator instance drawn around its own origin.
-proc bias::device {name type params} {
-    variable devices
-    generate $name $type $params
-
-    if {[string match *fet* $type]} {
-        set l [dict get $params l]
-        set nf [dict get $params nf]
-        set pmos [string match *pfet* $type]
-        set gate [expr {$pmos ? 0.32 : 0.275}]
-
-        # With gate contacts on one side only, the generator centres the device's outline and
-        # not its diffusion, which then sits this far from the cell's origin.
-        set shift [expr {$pmos ? 0.18 : 0.155}]
-        set offset [expr {[dict get $params topc] ? -$shift : $shift}]
-
-        dict set devices $name [dict create w [dict get $params w] l $l nf $nf offset $offset \
-            pitch [expr {$l + 0.29}] gate $gate width [expr {$nf * ($l + 0.29) + 0.29}]]
-    }
-}
-
 proc bias::make_devices {} {
     variable size
     set pfet sky130_fd_pr__pfet_01v8
@@ -133,28 +112,6 @@ proc bias::make_devices {} {
 
 # Placement and transistor geometry
 
-proc bias::put {name x y} {
-    centred $x $y 0 0
-    getcell $name child 0 0
-}
-
-# Place a transistor by the left edge of its diffusion and its centre line, and return its geometry.
-proc bias::put_mos {name left y} {
-    variable devices
-    set info [dict get $devices $name]
-    set width [dict get $info width]
-    set x [expr {$left + $width / 2.0}]
-    put $name $x [expr {$y - [dict get $info offset]}]
-    set half [expr {[dict get $info w] / 2.0}]
-    dict set info x $x
-    dict set info y $y
-    dict set info left $left
-    dict set info right [expr {$left + $width}]
-    dict set info bottom [expr {$y - $half}]
-    dict set info top [expr {$y + $half}]
-    return $info
-}
-
 # Place a row of transistors from a left edge with their diffusions aligned on one edge.
 proc bias::row {names left edge side} {
     variable devices
@@ -175,19 +132,6 @@ proc bias::row {names left edge side} {
     return $row
 }
 
-proc bias::strip_x {info k} {
-    set nf [dict get $info nf]
-    return [expr {[dict get $info x] + ($k - $nf / 2.0) * [dict get $info pitch]}]
-}
-
-proc bias::band_y {info side} {
-    set offset [expr {[dict get $info w] / 2.0 + [dict get $info gate]}]
-    if {$side eq "top"} {
-        return [expr {[dict get $info y] + $offset}]
-    }
-    return [expr {[dict get $info y] - $offset}]
-}
-
 # Join the gate contacts of one or more neighbouring transistors into a single bar.
 proc bias::gate_bar {first last side} {
     set x1 [expr {[strip_x $first 0] + 0.165}]
@@ -204,16 +148,6 @@ proc bias::extend {info k y} {
     } else {
         vwire metal1 $x $y [dict get $info bottom] 0.23
     }
-}
-
-# Connect the even (parity 0) or odd (parity 1) diffusion strips to a metal2 track.
-proc bias::strap {info parity y} {
-    set xs {}
-    for {set k $parity} {$k <= [dict get $info nf]} {incr k 2} {
-        lappend xs [strip_x $info $k]
-        via1 [lindex $xs end] $y
-    }
-    hwire metal2 [expr {[lindex $xs 0] - 0.13}] [expr {[lindex $xs end] + 0.13}] $y 0.5
 }
 
 # Cover a dummy with metal1 so that its gate, source and drain form one net, down to y.

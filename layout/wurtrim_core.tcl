@@ -87,20 +87,6 @@ namespace eval ota {
 
 # Device cells
 
-# Each device cell holds one generator instance drawn around its own origin.
-proc ota::device {name type params} {
-    variable devices
-    generate $name $type $params
-
-    if {[string match *fet* $type]} {
-        set l [dict get $params l]
-        set nf [dict get $params nf]
-        set gate [expr {[string match *pfet* $type] ? 0.32 : 0.275}]
-        dict set devices $name [dict create w [dict get $params w] l $l nf $nf \
-            pitch [expr {$l + 0.29}] gate $gate width [expr {$nf * ($l + 0.29) + 0.29}]]
-    }
-}
-
 proc ota::make_devices {} {
     variable size
     set pfet sky130_fd_pr__pfet_01v8
@@ -126,59 +112,11 @@ proc ota::make_devices {} {
 
 # Placement and transistor geometry
 
-proc ota::put {name x y {orient ""}} {
-    centred $x $y 0 0
-    if {$orient eq ""} {
-        getcell $name child 0 0
-    } else {
-        getcell $name $orient child 0 0
-    }
-}
-
-# Place a transistor by the left edge of its diffusion and return its geometry.
-proc ota::put_mos {name left y} {
-    variable devices
-    set info [dict get $devices $name]
-    set width [dict get $info width]
-    set x [expr {$left + $width / 2.0}]
-    put $name $x $y
-    dict set info x $x
-    dict set info y $y
-    dict set info left $left
-    dict set info right [expr {$left + $width}]
-    return $info
-}
-
-proc ota::strip_x {info k} {
-    set nf [dict get $info nf]
-    return [expr {[dict get $info x] + ($k - $nf / 2.0) * [dict get $info pitch]}]
-}
-
-proc ota::band_y {info side} {
-    set offset [expr {[dict get $info w] / 2.0 + [dict get $info gate]}]
-    if {$side eq "top"} {
-        return [expr {[dict get $info y] + $offset}]
-    }
-    return [expr {[dict get $info y] - $offset}]
-}
-
 # Join the gate contacts of every finger on one side into a single bar.
 proc ota::gate_bar {info side {x1 ""} {x2 ""}} {
     if {$x1 eq ""} {set x1 [expr {[strip_x $info 0] + 0.165}]}
     if {$x2 eq ""} {set x2 [expr {[strip_x $info [dict get $info nf]] - 0.165}]}
     hwire metal1 $x1 $x2 [band_y $info $side] 0.23
-}
-
-# Connect the even (parity 0) or odd (parity 1) diffusion strips to a metal2 track.
-proc ota::strap {info parity y {x1 ""} {x2 ""}} {
-    set xs {}
-    for {set k $parity} {$k <= [dict get $info nf]} {incr k 2} {
-        lappend xs [strip_x $info $k]
-        via1 [lindex $xs end] $y
-    }
-    if {$x1 eq ""} {set x1 [expr {[lindex $xs 0] - 0.13}]}
-    if {$x2 eq ""} {set x2 [expr {[lindex $xs end] + 0.13}]}
-    hwire metal2 $x1 $x2 $y 0.5
 }
 
 # Cover a dummy with metal1 so that its gate, source and drain form one net.

@@ -36,13 +36,6 @@ namespace eval divider {
     variable pins [dict create]
 }
 
-# Device cells
-
-proc divider::put {name x y} {
-    centred $x $y 0 0
-    getcell $name child 0 0
-}
-
 # Top cell
 
 proc divider::draw {} {
