@@ -157,3 +157,20 @@ proc draw::pin {name layer x1 y1 x2 y2 {index ""}} {
     label $name c $layer
     port make {*}$index
 }
+
+# A block script's batch run: draw the block, then write its GDS into the working folder and quit.
+# The top level's script sets ::wurtrim_top and sources the blocks' scripts for their procedures
+# alone, so there this does nothing. Magic exits 0 even on an error, so the caller checks the GDS.
+proc draw::batch {cell draw} {
+    if {[info exists ::wurtrim_top]} {
+        return
+    }
+    if {[catch {
+        puts "$cell outline (um): [$draw]"
+        load $cell
+        gds write $cell.gds
+    } message]} {
+        puts stderr "$cell: $message $::errorInfo"
+    }
+    quit -noprompt
+}

@@ -416,16 +416,5 @@ proc bias::draw {} {
     return [list 0.0 0.0 $W $H]
 }
 
-# Batch run: draw, then write the GDS into the working folder. The top level's script sets
-# ::wurtrim_top and sources this file for its procedures alone.
-if {![info exists ::wurtrim_top]} {
-    if {[catch {
-        set outline [bias::draw]
-        puts "wurtrim_bias outline (um): $outline"
-        load wurtrim_bias
-        gds write wurtrim_bias.gds
-    } message]} {
-        puts stderr "wurtrim_bias: $message"
-    }
-    quit -noprompt
-}
+# Batch run: draw the block and write its GDS, unless the top level sourced this file
+draw::batch wurtrim_bias bias::draw

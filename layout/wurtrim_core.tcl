@@ -1060,16 +1060,5 @@ proc core::draw {} {
     return [list 0.0 0.0 $right [max [lindex $otaBox 3] [lindex $dacBox 3]]]
 }
 
-# Batch run: draw, then write the GDS into the working folder. The top level's script sets
-# ::wurtrim_top and sources this file for its procedures alone.
-if {![info exists ::wurtrim_top]} {
-    if {[catch {
-        set outline [core::draw]
-        puts "wurtrim_core outline (um): $outline"
-        load wurtrim_core
-        gds write wurtrim_core.gds
-    } message]} {
-        puts stderr "wurtrim_core: $message"
-    }
-    quit -noprompt
-}
+# Batch run: draw the block and write its GDS, unless the top level sourced this file
+draw::batch wurtrim_core core::draw

@@ -140,17 +140,5 @@ proc divider::draw {} {
     return [list 0.0 0.0 [grid $W] [grid $H]]
 }
 
-# Batch run: draw, then write the GDS into the working folder. The top level's script sets
-# ::wurtrim_top and sources this file for its procedures alone.
-if {![info exists ::wurtrim_top]} {
-    if {[catch {
-        set outline [divider::draw]
-        puts "wurtrim_divider outline (um): $outline"
-        puts "wurtrim_divider pins: $divider::pins"
-        load wurtrim_divider
-        gds write wurtrim_divider.gds
-    } message]} {
-        puts stderr "wurtrim_divider: $message"
-    }
-    quit -noprompt
-}
+# Batch run: draw the block and write its GDS, unless the top level sourced this file
+draw::batch wurtrim_divider divider::draw
