@@ -119,11 +119,12 @@ keeps each case, how bad it is, what was done, and the test or run that covers i
      - 56.8 degrees of phase margin at ff_hot on the schematic left 1.8 degrees for the capacitance
        that extraction adds at n2 and out, where M6 alone is 400 um wide.
      - high
-     - Narrower LVT M6 at L 0.5 with a cascode, and Rz for phase lead at ff_hot; 62 degrees or more on
-       the schematic at every corner and crossing.
-     - ``phase_margin`` on the extracted core in ``signoff run`` (61.7 degrees at ff_hot, commit
-       b53bd39), and ``core_phase_margin`` in ``signoff/wurtrim_core.toml`` (the same 61.7 degrees,
-       now that the core is fed by the bias block and the divider).
+     - Narrower LVT M6 at L 0.5 with a cascode, and Rz for phase lead at ff_hot. No run showed
+       62 degrees at every corner and crossing: the least is 61.9 degrees, at ff_hot and at ff_hot with
+       1.62 V, with the blocks extracted (runs below).
+     - ``phase_margin`` in ``signoff run signoff/wurtrim.toml`` (61.9 degrees at ff_hot, blocks
+       extracted, commit a5729cb), ``core_phase_margin`` in ``signoff/wurtrim_core.toml`` (62.1
+       degrees, commit a5729cb), and ``make crossings`` (61.9 degrees at ff_hot_1v62, commit e3f0be1).
    * - R15
      - The trim correction drifted 7.9 % over temperature against its 3 % budget, and the trimmed
        offset reached 1.10 mV of the 1.5 mV row.
