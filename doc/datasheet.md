@@ -63,6 +63,28 @@ The bias references vbp and vbt and the feedback tap fb are inner nets, strapped
 inside the cell. The blocks' own cells keep their pins as labels on metal, and `python3
 layout/pins.py --gds build/layout/BLOCK.gds` prints them.
 
+### Pins of the core `wurtrim_core`
+
+The core (the OTA and the trim DAC) is the block that the model `model/wurtrim_core.va` stands for,
+with the same ports; a team that wires the core to its own bias and feedback, or simulates with the
+model, needs these. `make layout` draws it into `build/layout/wurtrim_core.gds` from
+`layout/wurtrim_core.tcl`; the cell is 145.0 um x 69.9 um with its origin at the lower left corner.
+Layers and label places were printed by `python3 layout/pins.py --gds build/layout/wurtrim_core.gds`
+at commit 7356ed2 (the core's GDS is the same as at a5729cb). Currents, levels and the load on vbp
+are the model cards' values (`model/wurtrim_core_cards.lib`, fitted on the extracted blocks at commit
+c678a80) at tt and at the corners named; the bias current and the unit current are from run W.
+
+| Port | Direction | Level | Current or load | Layer | Label at x, y (um) | Edge |
+|---|---|---|---|---|---|---|
+| vdd | supply | 1.62 V to 1.98 V | 0.453 mA at tt, 0.317 mA (ss_cold) to 0.658 mA (ff_hot) | met1 | 2.00, 68.90 | top rail |
+| vss | supply | 0 V | returns the same | met1 | 2.00, 1.00 | bottom rail |
+| inp | input | 0.2 V to 0.45 V | gates of XM2 (w 140 l 2) | met3 | 53.00, 0.25 | bottom |
+| inn | input | follows inp (the divider's tap) | gates of XM1, as inp | met3 | 51.00, 0.25 | bottom |
+| out | output | 0.4 V to 0.9 V | drives the divider (16 kOhm) and 2 pF; XM7's source is 0.389 mA at tt, 0.271 mA (ss_cold) to 0.566 mA (ff_hot) | met3 | 0.25, 49.00 | left |
+| vbp | input | from the bias block's diode XMPA: 0.546 V at tt, 0.313 V (ss_cold) to 0.775 V (ff_hot) | no DC current (gates of XM5, XM7 and XM9); 1.01 to 1.07 pF; the bias block's 9.85 uA at tt sets it | met2 | 0.25, 62.28 | left |
+| vbt | input | from the bias block's diode XMPT: 0.42 V (ss_cold) to 0.95 V (ff_hot) with 0.45 V in and the full-scale code (`doc/notes/vbt_reference.md`) | no DC current (gates of the DAC's unit sources); the bias block's 2 uA at tt sets it, 0.205 uA a unit (0.182 to 0.240 uA) | met2 | 144.25, 0.25 | bottom right |
+| trim5..trim0 | input | static vss or vdd | gate of one minimum inverter each | met2 | 86.20, 96.20, ... 136.20 for trim5 to trim0, at y 0.25 | bottom |
+
 ## Operating conditions
 
 | Condition | Min | Max | Unit |
