@@ -93,10 +93,18 @@ layout-png: layout
 test:
 	$(PYTHON) -m pytest -q tests
 
-# every configuration in signoff/, the drawn blocks' own first, as CI runs them
+# every configuration in signoff/, the drawn blocks' own first; CI runs this target. A configuration
+# missing from the list would go unrun, so the list is checked against the folder. Each run must end
+# in SIGNOFF PASS or OPEN (OPEN: everything that failed is on the pending list).
 CONFIGS := wurtrim_core wurtrim_bias wurtrim_divider wurtrim_top wurtrim
+UNLISTED := $(filter-out $(CONFIGS:%=signoff/%.toml) $(wildcard signoff/*.limits.toml),$(wildcard signoff/*.toml))
 signoff: layout model
-	for name in $(CONFIGS); do signoff run signoff/$$name.toml || exit 1; done
+	@test -z "$(UNLISTED)" || { echo "signoff: $(UNLISTED) not in CONFIGS" >&2; exit 1; }
+	mkdir -p build
+	for name in $(CONFIGS); do \
+	    signoff run signoff/$$name.toml | tee build/signoff_$$name.log; \
+	    tail -n 1 build/signoff_$$name.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1; \
+	done
 
 pending:
 	@cat signoff/pending

@@ -152,8 +152,9 @@ the project's sign-off command. `PDK_ROOT` must name the folder that holds sky13
 to run without it. `signoff run` prints a verdict on its last line, and
 only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on the pending
 list. `.ci/run` installs the Python packages (pytest, NumPy, matplotlib) and make, checks that the other tools are there, builds
-the tables, the layouts with the LEF and the compiled model, runs `make test` and then `signoff run`
-on every configuration in `signoff/`.
+the tables, the layouts with the LEF and the compiled model, runs `make test` and then `make signoff`,
+which runs `signoff run` on every configuration in `signoff/` and stops unless each ends in SIGNOFF
+PASS or OPEN.
 
 ## Layout of the repository
 
