@@ -81,12 +81,12 @@ def test_admittances_negate_the_holding_currents_and_refuse_a_missing_one(tmp_pa
         currents = [-y[net][driven] for driven in range(2) for net in range(2)]
         rows.append(" ".join([f"{frequency:e}"] + [f"{part:e}" for value in currents for part in (value.real, value.imag)]))
     path.write_text(" frequency " + " ".join(f"{name} {name}" for name in names) + "\n" + "\n".join(rows) + "\n")
-    frequency, matrix = measure.admittances(path, ("a", "b"))
+    frequency, matrix = measure.admittances(measure.read_wrdata(path), ("a", "b"), path)
     assert frequency.tolist() == [1e6, 2e6]
     assert matrix[1, 0, 0] == pytest.approx(1e-3 + 2j * math.pi * 2e6 * 1e-12)
     assert matrix[0, 1, 0] == pytest.approx(-2e-3) and matrix[0, 0, 1].imag < 0
     with pytest.raises(SimulationError, match=r"lacks the vector i\(v\.xa_a\.vc\)"):
-        measure.admittances(path, ("a", "c"))
+        measure.admittances(measure.read_wrdata(path), ("a", "c"), path)
 
 
 @pytest.mark.parametrize("gm_over_i, nu", [(20.0, 0.04), (8.0, 0.04), (25.0, 0.03)])

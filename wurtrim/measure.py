@@ -82,14 +82,13 @@ def phase_margin(frequency, loop_gain):
     return crossover, 180.0 + math.degrees(phase)
 
 
-def admittances(path, nets):
+def admittances(data, nets, path):
     """The admittance matrix Y[f, i, j] of held nets from the AC copies of benches/model_stages.sp.
 
-    Copy xa_J drives net J with 1 V of AC and holds the others; the current that the holding source of
-    net I pushes into the core is Y[I, J]. ngspice reports a source's current flowing into its positive
-    node, so it is negated.
+    data is the AC run's vectors as read_wrdata reads them from path. Copy xa_J drives net J with 1 V of
+    AC and holds the others; the current that the holding source of net I pushes into the core is Y[I, J].
+    ngspice reports a source's current flowing into its positive node, so it is negated.
     """
-    data = read_wrdata(path)
     frequency = _increasing(data["frequency"].real, "frequency")
     matrix = np.zeros((frequency.size, len(nets), len(nets)), dtype=complex)
     for column, driven in enumerate(nets):

@@ -247,11 +247,12 @@ def gate_charge(switched, omega, op, vdd, p, switched_tail):
 
 def extract(folder, op, vdd, crossover, switched_tail):
     """Every stage parameter of the model from one run of benches/model_stages.sp in folder."""
-    frequency, matrix = measure.admittances(folder / "stages_ac.txt", NETS)
+    path = folder / "stages_ac.txt"
+    data = measure.read_wrdata(path)
+    frequency, matrix = measure.admittances(data, NETS, path)
     reading = Reading(frequency, matrix, crossover)
     p, slopes = small_signal(reading, op)
     p.update(laws(measure.read_wrdata(folder / "stages_sweep.txt"), op, vdd, p, slopes))
-    data = measure.read_wrdata(folder / "stages_ac.txt")
     try:
         switched = [complex(data[f"i(v.xw_{gate}.vtail)"][reading.index]) for gate in ("inp", "inn")]
     except KeyError as error:
