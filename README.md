@@ -60,8 +60,8 @@ the Verilog-A model with the extracted core.
 | Each block and the whole IP: DRC (Magic and the kit's KLayout deck), LVS | 0 errors, match | 0 errors, match | | each of the five | layout | met |
 | Whole IP: LEF abstract true of its layout | true | true | | `wurtrim_top.toml` | layout and LEF | met |
 
-All five verdicts are SIGNOFF PASS, and `.ci/run` on a clean clone at commit 4aff393, with an empty
-HOME, ended all five in SIGNOFF PASS in 13 minutes on 8 cores, with the three planted faults of
+All five verdicts are SIGNOFF PASS, and `.ci/run` on a clean clone at commit 259aa64, with an empty
+HOME, ended all five in SIGNOFF PASS in 12 minutes on 8 cores, with the three planted faults of
 `wurtrim.toml` and the layout fault of `wurtrim_core.toml` caught. The whole IP is 23155 um^2 (bias 5298 um^2, core 10136 um^2,
 divider 940 um^2), with 1.87 pF of extracted wiring capacitance. Drawing the bias block and the
 divider cost 0.8 ns of settling at ss_cold (66.8 ns against 65.9 ns with them as schematics at commit
