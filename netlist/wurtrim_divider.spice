@@ -12,6 +12,11 @@ XRbottom2 bottom1 bottom2 vss sky130_fd_pr__res_high_po w=2.85 l=16.3
 XRbottom3 bottom2 bottom3 vss sky130_fd_pr__res_high_po w=2.85 l=16.3
 XRbottom4 bottom3 vss vss sky130_fd_pr__res_high_po w=2.85 l=16.3
 
+* feedback lead
+* 0.2 pF across the top resistor matches the input pair's capacitance at fb, so the ratio holds up to
+* the loop's high frequencies and the feedback pole (about 11 degrees at ff_hot) is gone
+XCf fb out sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
 * dummies at the ends of the row, the same size as a unit and shorted to vss
 XRdummy1 vss vss vss sky130_fd_pr__res_high_po w=2.85 l=16.3
 XRdummy2 vss vss vss sky130_fd_pr__res_high_po w=2.85 l=16.3
