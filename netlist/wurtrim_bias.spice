@@ -1,16 +1,16 @@
-* wurtrim_bias: beta-multiplier bias (vbp) and temperature-shaped trim reference (vbt)
+* wurtrim_bias: beta-multiplier bias (a 40 uA sink for the core's vbp) and temperature-shaped trim reference (vbt)
 
 .subckt wurtrim_bias vdd vss vbp vbt
 
 * beta multiplier
-* vbp reference, 10 uA
-XMPA vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* multiplier PMOS reference, 10 uA
+XMPA vpm vpm vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * half current, saves 5 uA
-XMPB vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPB vbn vpm vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * gm/ID about 18, L 2 for matching
 XMN1 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 * 8x density ratio, weak inversion
-XMN2 vbp vbn sb vss sky130_fd_pr__nfet_01v8 w=128 l=2 nf=16 ad=18.56 as=20.88 pd=132.6 ps=149.2
+XMN2 vpm vbn sb vss sky130_fd_pr__nfet_01v8 w=128 l=2 nf=16 ad=18.56 as=20.88 pd=132.6 ps=149.2
 * about 5.8 kOhm in five segments, sets 10 uA
 * Each segment carries its own head resistance, so the five bodies total 44.95 um and not 50.
 XRB1 sb rb1 vss sky130_fd_pr__res_high_po w=2.85 l=8.99
@@ -18,6 +18,10 @@ XRB2 rb1 rb2 vss sky130_fd_pr__res_high_po w=2.85 l=8.99
 XRB3 rb2 rb3 vss sky130_fd_pr__res_high_po w=2.85 l=8.99
 XRB4 rb3 rb4 vss sky130_fd_pr__res_high_po w=2.85 l=8.99
 XRB5 rb4 vss vss sky130_fd_pr__res_high_po w=2.85 l=8.99
+
+* core's vbp
+* 15 fingers of XMN1's 8 um: 40 uA with its higher drain voltage, read as 10 uA through a w=4 copy of vbp
+XMS vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=120 l=2 nf=15 ad=18.56 as=18.56 pd=132.64 ps=132.64
 
 * start-up
 * The pull-ups are gated by vbn, so the keeper current almost vanishes once the loop runs.
@@ -28,7 +32,7 @@ XMPU2 st vbn pu vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218
 * outruns the pull-up at every corner
 XMSN st vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * injector, small to limit the kick
-XMST vbp st vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMST vpm st vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Vsg/R current (CTAT)
 * about 0.3 uA into the sensing device

@@ -25,6 +25,11 @@ XM8 out vcn cas vss sky130_fd_pr__nfet_01v8 w=200 l=0.5 nf=20 ad=29.000 as=31.90
 * w=160 l=1 copies the vbp reference 40x for 400 uA, fingers as wide as the reference
 XM7 out vbp vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=1 nf=40 ad=23.200 as=24.360 pd=171.60 ps=180.18
 
+* local vbp reference
+* The bias block sinks 40 uA from this diode. Its 0.4 mS holds vbp against XM7's gate-drain kick when
+* the output swings, where the beta multiplier's own diode had a tenth of that and crept back for 150 ns.
+XM12 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4 ad=2.320 as=3.480 pd=17.16 ps=25.74
+
 * cascode bias
 * 10 uA copy of vbp
 XM9 vcn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.160 as=1.160 pd=8.58 ps=8.58
@@ -35,10 +40,17 @@ XM10 vcn vcn rep vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.450 as=1.450 pd
 * XM10, because an LVT one puts the gap between the two thresholds into rep and lifts it when hot.
 XM11 rep vcn vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.5 nf=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
 
+* overload clamp
+* Off in normal operation (vcn - n2 is 0.3 to 0.4 V), it turns on once an overload pulls n2 below about
+* 0.15 V and passes n1's current into n2, so the second stage restarts from there and not from vss.
+* A regular device on vcn: an LVT one leaks 130 nA at ff_hot and moves the offset by 0.5 mV.
+XM13 n1 vcn n2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.160 as=1.160 pd=8.58 ps=8.58
+
 * Miller compensation
-* 1.25 pF sets the crossover with gm1
-XCc nz out sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-* about 2.6 kOhm at tt with its heads, puts the zero above the crossover for phase lead at ff_hot
-XRz n2 nz vss sky130_fd_pr__res_high_po w=1.41 l=10
+* 1.1 pF sets the crossover with gm1, now that the divider's Cf takes out the feedback pole
+XCc nz out sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5
+* about 2.1 kOhm at tt with its heads; lower than the phase margin alone asks, for 11 dB of gain margin
+* and a faster tail at ss_cold
+XRz n2 nz vss sky130_fd_pr__res_high_po w=1.41 l=8
 
 .ends wurtrim_ota
