@@ -122,7 +122,7 @@ xw_inn vdd switched_net d_inn=1
 set wr_singlescale
 set wr_vecnames
 tran 100n 40u
-wrdata stages_sweep.txt v(inp_p) i(vn1_p) i(vn2_p) v(tail_p) v(n1_m) i(vn1_m) i(vn2_m) v(n2_s) i(vout_s) i(vcas_s) v(cas_k) i(vcas_k) i(vout_k) i(vcas_j)
+wrdata stages_sweep.txt v(inp_p) i(vn1_p) i(vn2_p) v(tail_p) v(n1_m) i(vn1_m) i(vn2_m) i(vvbp_m) v(n2_s) i(vout_s) i(vcas_s) v(cas_k) i(vcas_k) i(vout_k) i(vcas_j)
 let switched_tail = v(xw_inp.tail)[0]
 print switched_tail
 

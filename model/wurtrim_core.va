@@ -5,9 +5,10 @@
 // Continuous-time only, as OpenVAF requires: no cross, timer, transition, idtmod or absdelay.
 //
 // Nets: tail (the pair's sources), n1 (mirror diode), n2 (first-stage output), nz (between Rz and Cc),
-// cas (between XM6 and its cascode XM8) and vcn (the cascode's gate). The bias reference vbp is a port:
-// the tail and second-stage sources follow it, and the output's swing couples back into it. vbt only
-// sets the DAC, whose effect is the offset vos(code).
+// cas (between XM6 and its cascode XM8) and vcn (the cascode's gate). vbp is the core's own diode XM12,
+// fed by a current that the bias block sinks through the port: the tail and second-stage sources follow
+// it, and the output's swing couples back into it. vbt only sets the DAC, whose effect is the offset
+// vos(code).
 
 `include "disciplines.vams"
 `include "constants.vams"
@@ -95,7 +96,10 @@ module wurtrim_core_va(vdd, vss, inp, inn, out, vbp, vbt, trim5, trim4, trim3, t
     parameter real gm_vcn = 50e-6;
     parameter real c_vcn = 0.2e-12 from [0:inf);         // vcn to vss
 
-    // bias reference load: the gates of XM5, XM7 and XM9 to vdd
+    // vbp: the diode XM12, linear about its operating point, and the gates of XM5, XM7, XM9 and XM12 to vdd
+    parameter real i_vbp = 40e-6 from (0:inf);          // XM12's current at the operating point, A
+    parameter real g_vbp = 400e-6 from (0:inf);         // its conductance, S
+    parameter real vsg_vbp0 = 1.0;                       // its source-gate voltage at the operating point, V
     parameter real c_vbp = 1e-12 from [0:inf);
 
     // offset against the trim code, supply current
@@ -191,11 +195,12 @@ module wurtrim_core_va(vdd, vss, inp, inn, out, vbp, vbt, trim5, trim4, trim3, t
         I(out, vbp) <+ c_outvbp * ddt(V(out, vbp));
         I(out, vss) <+ cx_outvbp * ddt(V(vbp, vss));
         I(vbp, vdd) <+ c_vbp * ddt(V(vbp, vdd));
+        I(vdd, vbp) <+ i_vbp + g_vbp * (V(vdd, vbp) - vsg_vbp0);
 
         // cascode gate
         I(vcn, vss) <+ g_vcn * (V(vcn, vss) - vcn0) + gm_vcn * (V(vbp, vss) - vbp0) + c_vcn * ddt(V(vcn, vss));
 
         // the rest of the supply current: the cascode bias, the DAC and its buffers
-        I(vdd, vss) <+ iq - i_tail - i_source;
+        I(vdd, vss) <+ iq - i_tail - i_source - i_vbp;
     end
 endmodule

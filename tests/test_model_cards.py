@@ -1,5 +1,7 @@
 """The committed model cards: the library's generator, and the instantiation example run on them."""
 
+import re
+
 import pytest
 
 from wurtrim import cards, kit, model
@@ -20,7 +22,7 @@ def test_library_holds_one_card_for_each_corner_with_its_own_values(tmp_path):
     for number, corner in enumerate(kit.corners()):
         assert f".model wurtrim_core_{corner.name} wurtrim_core_va\n" in text
     # each card's values follow on continuation lines, the last corner's offset among them
-    assert "vos0=0.0004 " in text and all(line.startswith(("*", ".model", "+ ")) for line in text.split("\n") if line)
+    assert re.search(r"\bvos0=0\.0004(\s|$)", text) and all(line.startswith(("*", ".model", "+ ")) for line in text.split("\n") if line)
 
 
 def test_library_refuses_a_corner_without_its_run(tmp_path):

@@ -18,7 +18,7 @@ ELEMENTS = {
     "g_n2": 10e-6, "ratio_mirror": 1.02, "tau_mirror": 0.15e-9, "c_n1": 620e-15, "c_n2": 1.75e-12, "c_n2cas": 295e-15,
     "tau_stage": 0.045e-9, "g_cascode": 96e-6, "eta_cascode": 0.19, "c_vcncas": 496e-15, "c_outvcn": 63e-15,
     "c_outcas": 20e-15, "c_cas": 176e-15, "gm_source": 3.1e-3, "g_out": 11.7e-6, "c_outvbp": 24.6e-15,
-    "cx_outvbp": -290e-15, "c_out": 122e-15, "c_vbp": 1.03e-12, "g_vcn": 85e-6, "gm_vcn": 76e-6, "c_vcn": 70e-15,
+    "cx_outvbp": -290e-15, "c_out": 122e-15, "c_vbp": 1.03e-12, "g_vbp": 410e-6, "g_vcn": 85e-6, "gm_vcn": 76e-6, "c_vcn": 70e-15,
 }
 SLOPES = {"gm_pair": 392e-6, "gm_mirror": 592e-6, "gm_stage": 9.0e-3, "gm_cascode": 7.1e-3, "gds_stage": 318e-6}
 
@@ -71,6 +71,7 @@ def stamped(elements=ELEMENTS, slopes=SLOPES):
         pulled(node, "vcn", sign * s["gm_cascode"])
         pulled(node, "cas", -sign * s["gm_cascode"] * (1 + e["eta_cascode"]))
     pulled("out", "vbp", e["gm_source"] + 1j * OMEGA * e["cx_outvbp"])
+    two_terminal("vbp", None, e["g_vbp"])
     pulled("vcn", "vcn", e["g_vcn"])
     pulled("vcn", "vbp", e["gm_vcn"])
     return y
@@ -109,7 +110,7 @@ def test_laws_and_currents_come_back_from_the_sweeps():
     pair = (1.7e-5, 0.31, 0.048)
     mirror = (6.6e-5, 0.44, 0.042)
     stage = (1.1e-3, 0.46, 0.042)
-    vdd, eta, eta8, i_tail, i_source = 1.98, 0.17, 0.19, 70e-6, 563e-6
+    vdd, eta, eta8, i_tail, i_source, i_vbp = 1.98, 0.17, 0.19, 70e-6, 563e-6, 57e-6
     p = {"eta_pair": eta, "eta_cascode": eta8}
 
     # a pair whose tail node sits where the two devices share i_tail
@@ -140,6 +141,7 @@ def test_laws_and_currents_come_back_from_the_sweeps():
         "v(n1_m)": n1, "i(vn1_m)": i1_op - measure.ekv(n1, *mirror),
         "v(n2_s)": n2, "i(vcas_s)": i6_op - i6, "i(vout_s)": np.full(n2.size, i_source - i6_op),
         "v(cas_k)": cas, "i(vcas_k)": measure.ekv(OP["vcn"] - (1 + eta8) * cas, *cascode),
+        "i(vvbp_m)": np.full(n1.size, i_vbp),
     }
     # XM6 down into triode with its cas: slope factor 1.3 and a 0.5 per volt channel-length term
     def triode(cas_values):
@@ -162,6 +164,8 @@ def test_laws_and_currents_come_back_from_the_sweeps():
     # the device that is off at either end of the sweep still carries a little, so the tail reads a hair low
     assert found["i_tail"] == pytest.approx(i_tail, rel=2e-3)
     assert found["i_source"] == pytest.approx(i_source, rel=1e-4)
+    assert found["i_vbp"] == pytest.approx(i_vbp, rel=1e-12)
+    assert found["vsg_vbp0"] == pytest.approx(vdd - OP["vbp"], rel=1e-12)
     assert found["n_stage"] == pytest.approx(1.3, abs=0.02)
     assert found["lambda_stage"] == pytest.approx(0.5, rel=0.05)
     for name, law in (("pair", pair), ("cascode", cascode)):
@@ -170,6 +174,8 @@ def test_laws_and_currents_come_back_from_the_sweeps():
     assert found["nu_stage"] == pytest.approx(stage[2], rel=0.05)
     with pytest.raises(SimulationError, match="lacks the vector"):
         stages.laws({key: value for key, value in sweep.items() if key != "i(vcas_k)"}, op, vdd, p, slopes)
+    with pytest.raises(SimulationError, match="vbp diode passes"):
+        stages.laws(sweep | {"i(vvbp_m)": -sweep["i(vvbp_m)"]}, op, vdd, p, slopes)
 
 
 def test_gate_capacitance_law_through_three_points_of_a_sigmoid():

@@ -49,7 +49,7 @@ STAGE_FIELDS = (
     "is_stage", "vth_stage", "nu_stage", "n_stage", "lambda_stage", "tau_stage", "c_n2cas", "c_cas",
     "is_cascode", "vth_cascode", "nu_cascode", "eta_cascode", "g_cascode", "c_vcncas", "c_outvcn", "c_outcas",
     "i_source", "gm_source", "g_out", "c_out", "c_outvbp", "cx_outvbp",
-    "g_vcn", "gm_vcn", "c_vcn", "c_vbp",
+    "g_vcn", "gm_vcn", "c_vcn", "i_vbp", "g_vbp", "vsg_vbp0", "c_vbp",
 )
 
 

@@ -100,6 +100,7 @@ def small_signal(reading, op):
     p["cx_outvbp"] = r.c("out", "vbp") + p["c_outvbp"]
     p["c_out"] = r.c("out", "out") - p["cc"] - p["c_outvbp"] - p["c_outvcn"] - p["c_outcas"]
     p["c_vbp"] = r.c("vbp", "vbp") - p["c_outvbp"]
+    p["g_vbp"] = r.g("vbp", "vbp")
     p["g_vcn"] = r.g("vcn", "vcn")
     p["gm_vcn"] = r.g("vcn", "vbp")
     p["c_vcn"] = r.c("vcn", "vcn") - p["c_vcncas"] - p["c_outvcn"]
@@ -138,6 +139,8 @@ def laws(sweep, op, vdd, p, slopes):
         i6_op = float(np.interp(op["n2"], sweep["v(n2_s)"], i6))
         stage = measure.fit_ekv(sweep["v(n2_s)"], i6, op["n2"], i6_op, slopes["gm_stage"], STAGE_RANGE)
         i_source = i8_op + sweep["i(vout_s)"][0]
+        # vbp's hold takes what XM12 passes into it from vdd
+        i_vbp = float(sweep["i(vvbp_m)"][0])
 
         i8 = sweep["i(vcas_k)"]
         vgs8 = op["vcn"] - (1 + p["eta_cascode"]) * sweep["v(cas_k)"]
@@ -149,7 +152,9 @@ def laws(sweep, op, vdd, p, slopes):
     except KeyError as error:
         raise SimulationError(f"the stage sweep lacks the vector {error}") from None
     stage = (triode.pop("is_stage"), *stage[1:])
-    found = {"i_tail": i1_op + i2_op, "i_source": i_source, **triode}
+    if i_vbp <= 0:
+        raise SimulationError(f"the vbp diode passes {i_vbp:.4g} A at the operating point")
+    found = {"i_tail": i1_op + i2_op, "i_source": i_source, "i_vbp": i_vbp, "vsg_vbp0": vdd - op["vbp"], **triode}
     for name, law in (("pair", pair), ("mirror", mirror), ("stage", stage), ("cascode", cascode)):
         found.update({f"is_{name}": law[0], f"vth_{name}": law[1], f"nu_{name}": law[2]})
     return found
