@@ -90,7 +90,8 @@ layout-png: layout
 	$(PYTHON) layout/render.py --gds build/layout/wurtrim_core.gds --out doc/wurtrim_core_layout.png
 	$(PYTHON) layout/render.py --gds build/layout/wurtrim.gds --out doc/wurtrim_layout.png
 
-test:
+# the model's example runs on the compiled model, so the tests build it first
+test: model
 	$(PYTHON) -m pytest -q tests
 
 # every configuration in signoff/, the drawn blocks' own first; CI runs this target. A configuration

@@ -76,6 +76,35 @@ def test_make_trim_writes_code_and_both_offsets(tmp_path, capsys):
     assert status == 0
     for name in ("code", "offset_before_mv", "offset_after_mv"):
         assert re.search(rf"(?m)^{name} = -?\d", out)
+    result = (tmp_path / "trim_result.txt").read_text()
+    assert "verdict: pass" in result and "rejected = 0" in result
+    assert float(re.search(r"feedback_ratio = (\S+)", result)[1]) == pytest.approx(0.5, abs=0.002)
+
+
+def test_offset_beyond_the_range_is_rejected(tmp_path, capsys):
+    status, _, err = run(["--netlist", str(injected(tmp_path, 25)), "--out", str(tmp_path / "out")], capsys)
+    assert status == trim.REJECT_STATUS
+    assert "rejected" in err
+    result = (tmp_path / "out" / "trim_result.txt").read_text()
+    assert "verdict: reject" in result and "rejected = 1" in result
+    assert re.search(r"(?m)^code_magnitude = 31$", result)
+    assert "full scale" in result and "screening limit" in result
+    assert "feedback ratio" not in result
+
+
+def test_open_divider_leg_is_rejected_on_its_feedback_ratio(tmp_path, capsys):
+    status, _, _ = run(["--netlist", str(CASES / "wurtrim_open_divider.spice"), "--out", str(tmp_path)], capsys)
+    assert status == trim.REJECT_STATUS
+    result = (tmp_path / "trim_result.txt").read_text()
+    assert float(re.search(r"feedback_ratio = (\S+)", result)[1]) == pytest.approx(1.0, abs=0.01)
+    assert re.search(r"(?m)^reject: the feedback ratio", result)
+
+
+def test_sign_off_bench_exits_zero_on_a_rejected_part(tmp_path, capsys):
+    status, out, _ = run(["--netlist", str(injected(tmp_path, 25)), "--out", str(tmp_path / "out"), "--no-reject-exit"],
+                         capsys)
+    assert status == 0
+    assert "rejected = 1" in out
 
 
 def test_broken_netlist_fails(tmp_path, capsys):

@@ -97,3 +97,41 @@ def test_garbled_netlist_fails(tmp_path, capsys):
     status = trim.main(["--netlist", str(garbled), "--out", str(tmp_path / "out")])
     assert status != 0
     assert "error" in capsys.readouterr().err
+
+
+def part(trimmed_mv=0.2, untrimmed_mv=4.2, magnitude=7, feedback_ratio=0.5):
+    code = trim.code_of(trim.sign_for(untrimmed_mv), magnitude)
+    return trim.Sample(code, untrimmed_mv, trimmed_mv, 18.6, 0.5, feedback_ratio)
+
+
+def test_a_trimmed_part_within_every_screen_passes():
+    assert trim.verdict(part()) == []
+
+
+@pytest.mark.parametrize("trimmed_mv, rejected", [(0.79, False), (0.81, True), (-0.81, True)])
+def test_screening_limit_leaves_room_for_the_drift(trimmed_mv, rejected):
+    # a 4 mV correction leaves 1.5 - 0.5 - 0.05 x 4 = 0.8 mV at trim
+    sample = part(trimmed_mv=trimmed_mv, untrimmed_mv=trimmed_mv + 4.0 if trimmed_mv > 0 else trimmed_mv - 4.0)
+    assert sample.screening_limit_mv == pytest.approx(0.8)
+    reasons = trim.verdict(sample)
+    assert bool(reasons) is rejected
+    assert all("screening limit" in reason for reason in reasons)
+
+
+def test_a_larger_correction_leaves_less_room():
+    # 12 mV of correction leaves 0.4 mV, so the same 0.5 mV reading that passes at 4 mV is rejected
+    assert trim.verdict(part(trimmed_mv=0.5, untrimmed_mv=4.5)) == []
+    assert trim.verdict(part(trimmed_mv=0.5, untrimmed_mv=12.5, magnitude=20))
+
+
+def test_full_scale_code_is_rejected_even_with_a_small_reading():
+    reasons = trim.verdict(part(trimmed_mv=0.1, untrimmed_mv=-0.3, magnitude=trim.FULL_SCALE))
+    assert len(reasons) == 1 and "full scale" in reasons[0]
+    assert trim.verdict(part(magnitude=trim.FULL_SCALE - 1)) == []
+
+
+@pytest.mark.parametrize("ratio, rejected", [(0.5029, False), (0.4971, False), (0.5031, True), (0.4969, True)])
+def test_feedback_ratio_within_the_divider_tolerance(ratio, rejected):
+    reasons = trim.verdict(part(feedback_ratio=ratio))
+    assert bool(reasons) is rejected
+    assert all("feedback ratio" in reason for reason in reasons)

@@ -21,6 +21,22 @@ LOWERING_SIGN = 0
 # Below this the bias has not started, and the reading would be meaningless.
 LEAST_SUPPLY_CURRENT = 50e-6
 
+# Screening. After trim the offset must stay within the specification's 1.5 mV at every supply and
+# temperature, so the reading at trim may use only what the drift leaves of it: 0.5 mV for the
+# amplifier's own drift, the supply and the change of gain (0.3, 0.06 and 0.15 mV in the residual
+# budget), and 5 % of the correction for the DAC's drift over temperature (-4.6 % to +3.2 % over 300
+# samples at tt).
+OFFSET_LIMIT_MV = 1.5
+DRIFT_FLOOR_MV = 0.5
+DRIFT_SHARE = 0.05
+# The gain is read from two inputs at the trimmed code. Its feedback ratio may miss 0.5 by half the
+# divider's ratio tolerance (1.2 % of Rtop / Rbottom at 3 sigma).
+GAIN_INPUTS = (0.2, 0.45)
+FEEDBACK_RATIO = 0.5
+RATIO_TOLERANCE = 0.006
+# a rejected part exits with this status, an error with 1
+REJECT_STATUS = 3
+
 
 def code_of(sign, magnitude):
     return sign << MAGNITUDE_BITS | magnitude
@@ -140,6 +156,7 @@ class Sample:
     trimmed_mv: float
     full_scale_mv: float
     ratio: float
+    feedback_ratio: float = FEEDBACK_RATIO
     row_untrimmed_mv: float = 0.0
     row_trimmed_mv: float = 0.0
     row_range_mv: float = 0.0
@@ -162,6 +179,24 @@ class Sample:
     def row_correction_mv(self):
         return self.row_trimmed_mv - self.row_untrimmed_mv
 
+    @property
+    def screening_limit_mv(self):
+        return OFFSET_LIMIT_MV - DRIFT_FLOOR_MV - DRIFT_SHARE * abs(self.correction_mv)
+
+
+def verdict(sample):
+    """The reasons to reject a trimmed part; none means that it passes."""
+    reasons = []
+    if abs(sample.trimmed_mv) > sample.screening_limit_mv:
+        reasons.append(f"the trimmed reading {sample.trimmed_mv:.3f} mV is beyond the screening limit of "
+                       f"{sample.screening_limit_mv:.3f} mV for a {sample.correction_mv:.2f} mV correction")
+    if split(sample.code)[1] == FULL_SCALE:
+        reasons.append(f"the code {sample.code} is at full scale, so the offset may lie beyond the trim range")
+    if abs(sample.feedback_ratio / FEEDBACK_RATIO - 1) > RATIO_TOLERANCE:
+        reasons.append(f"the feedback ratio {sample.feedback_ratio:.5f} misses {FEEDBACK_RATIO} by more than "
+                       f"{RATIO_TOLERANCE:.1%}")
+    return reasons
+
 
 def shift(bench, sign, base_mv, **conditions):
     """How far the full-scale code of this sign moves the offset, counted positive in the direction it asks."""
@@ -175,6 +210,10 @@ def trim_sample(bench, vdd=None, temp=None):
     sample = Sample(found.code, found.untrimmed_mv, found.trimmed_mv, full_scale, 0.0)
     bench.read(found.code)
     sample.ratio = bench.ratio()
+    # the closed-loop gain from two inputs, as the tester reads it at the pins
+    low, high = (bench.read(found.code, vin=vin) for vin in GAIN_INPUTS)
+    gain = 2 * (1 + (high - low) / ((GAIN_INPUTS[1] - GAIN_INPUTS[0]) * 1e3))
+    sample.feedback_ratio = 1 / gain
     if vdd is not None:
         row = {"vdd": vdd, "temp": temp}
         sample.row_untrimmed_mv = bench.read(0, **row)
@@ -196,7 +235,13 @@ def report(sample, row=True):
         f"full_scale_mv = {sample.full_scale_mv:.4f}",
         f"lsb_mv = {sample.lsb_mv:.4f}",
         f"fb_ratio = {sample.ratio:.6f}",
+        f"feedback_ratio = {sample.feedback_ratio:.6f}",
+        f"screening_limit_mv = {sample.screening_limit_mv:.4f}",
     ]
+    reasons = verdict(sample)
+    lines.append(f"verdict: {'reject' if reasons else 'pass'}")
+    lines += [f"reject: {reason}" for reason in reasons]
+    lines.append(f"rejected = {int(bool(reasons))}")
     if row:
         lines += [
             f"offset_untrimmed_mv = {abs(sample.row_untrimmed_mv):.4f}",
@@ -230,6 +275,8 @@ def main(argv=None):
     parser.add_argument("--vdd", type=float, help="supply of the reading after trim")
     parser.add_argument("--temp", type=float, help="temperature of the reading after trim")
     parser.add_argument("--out", default="build/trim")
+    parser.add_argument("--no-reject-exit", action="store_true",
+                        help="exit 0 on a rejected part (the sign-off's trim bench, which holds every sample to its rows)")
     args = parser.parse_args(argv)
     if (args.vdd is None) != (args.temp is None):
         parser.error("--vdd and --temp go together")
@@ -262,6 +309,10 @@ def main(argv=None):
     except (SimulationError, KeyError, OSError) as error:
         print(f"trim: error: {error}", file=sys.stderr)
         return 1
+    rejected = [index for index, sample in enumerate(samples) if verdict(sample)]
+    if rejected and not args.no_reject_exit:
+        print(f"trim: rejected: sample {', '.join(map(str, rejected))}; the reasons are in {result}", file=sys.stderr)
+        return REJECT_STATUS
     return 0
 
 
