@@ -174,3 +174,12 @@ proc draw::batch {cell draw} {
     }
     quit -noprompt
 }
+
+# An array of via cuts centred on a point, columns across and rows up. The box is sized so that
+# Magic cuts exactly that many at the kit's pitch, and the kit's via procedure adds the metals.
+proc draw::via_array {layer x y columns rows} {
+    set size [dict get {via1 0.26 via2 0.28 via3 0.32} $layer]
+    set pitch [dict get {via1 0.32 via2 0.4 via3 0.4} $layer]
+    centred $x $y [expr {$size + ($columns - 1) * $pitch}] [expr {$size + ($rows - 1) * $pitch}]
+    sky130::${layer}_draw
+}

@@ -24,6 +24,7 @@ namespace eval ota {
         load_length        1.0
         load_fingers       20
         tail_fingers       5
+        reference_fingers  4
 
         stage_finger       16.0
         stage_length       0.5
@@ -35,10 +36,12 @@ namespace eval ota {
         bias_n_length      0.5
         bias_triode_finger 1.05
         bias_triode_length 0.5
+        clamp_finger       4.0
+        clamp_length       0.5
 
         rz_width           1.41
-        rz_length          10.0
-        cc_side            25.0
+        rz_length          8.0
+        cc_side            23.5
     }
 
     # Floorplan in um, origin at the lower left corner of the cell
@@ -71,9 +74,12 @@ namespace eval ota {
         x_bias_n      5.07
         x_bias_triode 7.0
         x_cascode     21.955
+        x_clamp       40.0
+        y_clamp       28.6
+        cc_right      28.46
 
         x_vcn         5.215
-        x_out         28.66
+        x_out         28.76
         x_nz          27.4
         x_cas         35.0
         x_inn         51.0
@@ -101,11 +107,13 @@ proc ota::make_devices {} {
     device ota_load $pfet [list w $size(load_finger) l $size(load_length) nf $size(load_fingers) guard 0]
     device ota_tail $pfet [list w $size(load_finger) l $size(load_length) nf $size(tail_fingers) guard 0]
     device ota_bias_p $pfet [list w $size(load_finger) l $size(load_length) nf 1 guard 0]
+    device ota_reference $pfet [list w $size(load_finger) l $size(load_length) nf $size(reference_fingers) guard 0]
     device ota_load_dummy $pfet [list w $size(load_finger) l $size(load_length) nf 1 guard 0]
     device ota_stage $nlvt [list w $size(stage_finger) l $size(stage_length) nf $size(stage_fingers) guard 0]
     device ota_cascode $nfet [list w $size(cascode_finger) l $size(cascode_length) nf $size(cascode_fingers) guard 0]
     device ota_bias_n $nfet [list w $size(bias_n_finger) l $size(bias_n_length) nf 1 guard 0]
     device ota_bias_triode $nfet [list w $size(bias_triode_finger) l $size(bias_triode_length) nf 1 guard 0]
+    device ota_clamp $nfet [list w $size(clamp_finger) l $size(clamp_length) nf 1 guard 0]
     device ota_rz sky130_fd_pr__res_high_po_1p41 [list w $size(rz_width) l $size(rz_length) guard 0]
     device ota_cc sky130_fd_pr__cap_mim_m3_1 [list w $size(cc_side) l $size(cc_side)]
 }
@@ -172,52 +180,61 @@ proc ota::draw {} {
     tap_bar nsd nsc $ring_inner_left $plan(n_tap_bar) $ring_inner_right [expr {$plan(n_tap_bar) + $plan(ring)}]
     tap_bar psd psc $plan(p_tap_left) $plan(p_tap_bar) $ring_inner_right [expr {$plan(p_tap_bar) + $plan(ring)}]
 
-    # vbp row: dummy, XM9, XM7 in two pieces, XM5, dummy
+    # vbp row: dummy, XM12, XM9, XM7 in two pieces, XM5, dummy
+    # The diode XM12 sits next to the vbp pin, so the bias block's sink current leaves it by a short
+    # path and the gate bar under the copies carries no DC current to shift their gates.
     set y $plan(y_load)
     set x $plan(margin)
     set row {}
-    foreach name {ota_load_dummy ota_bias_p ota_load ota_load ota_tail ota_load_dummy} {
+    foreach name {ota_load_dummy ota_reference ota_bias_p ota_load ota_load ota_tail ota_load_dummy} {
         set info [put_mos $name $x $y]
         lappend row $info
         set x [expr {[dict get $info right] + $gap}]
     }
-    lassign $row load_dummy_left bias_p load_a load_b tail load_dummy_right
+    lassign $row load_dummy_left reference bias_p load_a load_b tail load_dummy_right
     dummy_fill $load_dummy_left "" [expr {$H - $plan(rail)}]
     dummy_fill $load_dummy_right "" [expr {$H - $plan(rail)}]
 
     # vbp row sources to the vdd rail
     set y_vdd [expr {$y + 1.0}]
     set y_rail [expr {$H - $plan(rail) / 2.0}]
-    set active [list $bias_p $load_a $load_b $tail]
+    set active [list $reference $bias_p $load_a $load_b $tail]
     foreach info $active {
         strap $info 0 $y_vdd
     }
-    hwire metal2 [expr {[dict get $bias_p left] - 0.45}] [expr {[dict get $tail right] + 0.45}] $y_vdd 0.5
+    hwire metal2 [expr {[dict get $reference left] - 0.45}] [expr {[dict get $tail right] + 0.45}] $y_vdd 0.5
     set stubs {}
     foreach info $active {
         lappend stubs [expr {[dict get $info left] - $gap / 2.0}]
     }
     lappend stubs [expr {[dict get $tail right] + $gap / 2.0}]
     foreach xs $stubs {
-        vwire metal2 $xs $y_vdd $y_rail 0.3
-        via1 $xs $y_rail
+        vwire metal2 $xs $y_vdd $y_rail 0.5
+        via_array via1 $xs $y_rail 2 3
     }
 
     # vbp row drains: vcn, out, tail
     set y_drain [expr {$y - 1.0}]
-    strap $bias_p 1 $y_drain [expr {$plan(x_vcn) - 0.2}]
+    set x_vcn_upper [strip_x $bias_p 1]
+    strap $bias_p 1 $y_drain [expr {$x_vcn_upper - 0.2}]
     strap $load_a 1 $y_drain
     strap $load_b 1 $y_drain
-    hwire metal2 [strip_x $load_a 1] [strip_x $load_b [expr {[dict get $load_b nf] - 1}]] $y_drain 0.5
+    hwire metal2 [strip_x $load_a 1] [strip_x $load_b [expr {[dict get $load_b nf] - 1}]] $y_drain 1.0
     strap $tail 1 $y_drain
 
     # vbp gate bar, pin on the left edge
-    set vbp_left [expr {[strip_x $bias_p 0] + 0.165}]
-    gate_bar $bias_p bottom $vbp_left [expr {[strip_x $tail [dict get $tail nf]] - 0.165}]
-    set y_vbp [band_y $bias_p bottom]
-    via1 [expr {$vbp_left + 0.2}] $y_vbp
-    hwire metal2 0 [expr {$vbp_left + 0.33}] $y_vbp 0.36
+    set vbp_left [expr {[strip_x $reference 0] + 0.165}]
+    gate_bar $reference bottom $vbp_left [expr {[strip_x $tail [dict get $tail nf]] - 0.165}]
+    set y_vbp [band_y $reference bottom]
+    via_array via1 [expr {$vbp_left + 0.36}] $y_vbp 2 1
+    hwire metal2 0 [expr {$vbp_left + 0.65}] $y_vbp 0.36
     pin vbp metal2 0 [expr {$y_vbp - 0.18}] 0.5 [expr {$y_vbp + 0.18}]
+
+    # XM12 drain strips straight down to the gate bar
+    for {set k 1} {$k < [dict get $reference nf]} {incr k 2} {
+        set xs [strip_x $reference $k]
+        rect metal1 [expr {$xs - 0.115}] $y_vbp [expr {$xs + 0.115}] [expr {[dict get $reference bottom] + 0.2}]
+    }
 
     # input pair: D A B B A D over D B A A B D, A is XM1 and B is XM2
     set row_width [expr {2 * [dict get $devices ota_pair_dummy width] \
@@ -297,10 +314,11 @@ proc ota::draw {} {
         pin $name metal3 [expr {$xp - 0.15}] 0 [expr {$xp + 0.15}] 0.5
     }
 
-    # NMOS row: XM10, XM8, then the mirror as a common centroid, D A B B A A B B A D with A as XM3
+    # NMOS row: XM10, XM8, XM13, then the mirror as a common centroid, D A B B A A B B A D with A as XM3
     set y $plan(y_nrow)
     set bias_n [put_mos ota_bias_n $plan(x_bias_n) $y]
     set cascode [put_mos ota_cascode $plan(x_cascode) $y]
+    set clamp [put_mos ota_clamp $plan(x_clamp) $plan(y_clamp)]
     set mirror_width [dict get $devices ota_mirror width]
     set x [expr {$W - $plan(margin) - 10 * $mirror_width - 9 * $gap}]
     set mirror {}
@@ -334,19 +352,33 @@ proc ota::draw {} {
     via1 $xg [band_y $first top]
     vwire metal2 $xg $y_m_n1 [band_y $first top] 0.3
     set x_ring_right [expr {$ring_right - $plan(ring) / 2.0}]
-    hwire metal2 $mirror_left $W $y_m_n1 0.5
-    hwire metal2 $mirror_left $W $y_m_n2 0.5
+    set x_clamp_n1 [strip_x $clamp 0]
+    set x_clamp_n2 [strip_x $clamp 1]
+    hwire metal2 [expr {$x_clamp_n1 - 0.13}] $W $y_m_n1 0.5
+    hwire metal2 [expr {$x_clamp_n2 - 0.13}] $W $y_m_n2 0.5
     hwire metal2 $mirror_left $x_ring_right $y_m_vss 0.5
-    via1 $x_ring_right $y_m_vss
+    via_array via1 $x_ring_right $y_m_vss 1 2
     pin n1 metal2 [expr {$W - 0.5}] [expr {$y_m_n1 - 0.25}] $W [expr {$y_m_n1 + 0.25}]
     pin n2 metal2 [expr {$W - 0.5}] [expr {$y_m_n2 - 0.25}] $W [expr {$y_m_n2 + 0.25}]
 
     # XM8: out on the odd strips, cas on the even strips, vcn on the top bar
     set y_out [expr {$y + 2.5}]
     set y_cas_upper [expr {$y - 2.5}]
+    set nf [dict get $cascode nf]
     strap $cascode 1 $y_out
     strap $cascode 0 $y_cas_upper
+    hwire metal2 [strip_x $cascode 1] [strip_x $cascode [expr {$nf - 1}]] $y_out 1.0
+    hwire metal2 [strip_x $cascode 0] [strip_x $cascode $nf] $y_cas_upper 1.0
     gate_bar $cascode top
+
+    # XM13 in the gap between XM8 and the mirror, on the n1 and n2 tracks where they start, so that
+    # it adds little wire to either node. It sits 0.8 um above the row's centre line, where its
+    # strips reach both tracks, and its gate joins XM8's vcn bar.
+    via1 $x_clamp_n1 $y_m_n1
+    via1 $x_clamp_n2 $y_m_n2
+    set x_clamp_gate [dict get $clamp x]
+    vwire metal1 $x_clamp_gate [band_y $clamp top] [band_y $cascode top] 0.23
+    hwire metal1 [expr {[strip_x $cascode $nf] - 0.3}] [expr {$x_clamp_gate + 0.115}] [band_y $cascode top] 0.23
 
     # XM10: vcn on strip 0 and the gate, rep on strip 1
     set x_vcn $plan(x_vcn)
@@ -362,8 +394,8 @@ proc ota::draw {} {
     hwire metal2 [expr {$x_vcn - 0.2}] [expr {[dict get $cascode left] + 0.6}] $y_cascode_band 0.35
     via1 [expr {[dict get $cascode left] + 0.5}] $y_cascode_band
 
-    # vcn from XM9 down to XM10, in metal2 under Cc
-    vwire metal2 $x_vcn $y_bias_band $y_drain 0.3
+    # vcn from XM9 down to XM8's gate track, in metal2 under Cc
+    vwire metal2 $x_vcn_upper $y_cascode_band $y_drain 0.3
 
     # XM11 below and right of XM10: rep on strip 0, vss on strip 1, vcn on the top contact
     set y_triode $plan(y_bias_triode)
@@ -385,8 +417,10 @@ proc ota::draw {} {
     via1 $x_triode_source [expr {$plan(rail) / 2.0}]
 
     # Cc sits in the n-well beside the pair, mirrored so that the via stack on its
-    # bottom plate lands at the left edge, clear of the out and nz routes.
-    set cc_x [expr {$plan(margin) + 13.43}]
+    # bottom plate lands at the left edge, clear of the out and nz routes. The generator's
+    # bottom plate is 1.86 um wider than the MIM, and its right edge meets the out column.
+    set cc_half [expr {$size(cc_side) / 2.0 + 0.93}]
+    set cc_x [expr {$plan(cc_right) - $cc_half}]
     put ota_cc $cc_x $plan(y_cc) h
 
     # second stage row: Rz, XM6 in two pieces
@@ -403,12 +437,12 @@ proc ota::draw {} {
         strap $info 1 $y_cas
         strap $info 0 $y_stage_vss
     }
-    hwire metal2 [strip_x $stage_a 1] [strip_x $stage_b [expr {$nf - 1}]] $y_cas 0.5
+    hwire metal2 [strip_x $stage_a 1] [strip_x $stage_b [expr {$nf - 1}]] $y_cas 1.0
     hwire metal2 [strip_x $stage_a 0] [strip_x $stage_b $nf] $y_stage_vss 0.5
     set y_vss_rail [expr {$plan(rail) / 2.0}]
     foreach xs [list [dict get $stage_a x] [dict get $stage_b x] [expr {[dict get $stage_a right] + $gap / 2.0}]] {
-        vwire metal2 $xs $y_vss_rail $y_stage_vss 0.4
-        via1 $xs $y_vss_rail
+        vwire metal2 $xs $y_vss_rail $y_stage_vss 0.6
+        via_array via1 $xs $y_vss_rail 2 3
     }
     set y_n2 [band_y $stage_a top]
     gate_bar $stage_a top "" [expr {[strip_x $stage_b $nf] - 0.165}]
@@ -430,17 +464,20 @@ proc ota::draw {} {
     vwire metal2 $x_rz $y_rz_top $y_n2 0.4
     via1 $x_rz $y_rz_top
 
+    # The out and cas columns carry the second stage's 0.6 mA at ff_hot. Six via2 cuts at each end
+    # and the 1 um straps keep it within half the kit's limits derated to 105 C.
+
     # cas from XM6 up to XM8
-    via2 $plan(x_cas) $y_cas
-    via2 $plan(x_cas) $y_cas_upper
-    vwire metal3 $plan(x_cas) $y_cas $y_cas_upper 0.3
+    via_array via2 $plan(x_cas) $y_cas 3 2
+    via_array via2 $plan(x_cas) $y_cas_upper 3 2
+    vwire metal3 $plan(x_cas) $y_cas $y_cas_upper 0.6
 
     # out: XM7 and XM8 drains and the bottom plate of Cc, pin on the left edge
     # The out column runs down the right edge of the bottom plate, outside the MIM itself.
-    via2 $plan(x_out) $y_drain
-    via2 $plan(x_out) $y_out
-    vwire metal3 $plan(x_out) $y_out $y_drain 0.4
-    hwire metal3 0 [expr {$plan(margin) + 0.4}] $plan(y_cc) 0.6
+    via_array via2 $plan(x_out) $y_drain 3 2
+    via_array via2 $plan(x_out) $y_out 3 2
+    vwire metal3 $plan(x_out) $y_out $y_drain 0.6
+    hwire metal3 0 [expr {$cc_x - $cc_half + 0.4}] $plan(y_cc) 0.6
     pin out metal3 0 [expr {$plan(y_cc) - 0.3}] 0.5 [expr {$plan(y_cc) + 0.3}]
 
     # nz: top plate of Cc down to the bottom of Rz
@@ -451,7 +488,7 @@ proc ota::draw {} {
     via2 $x_rz $y_rz_bottom
     vwire metal3 $x_rz $y_rz_bottom $y_nz 0.4
     via3 $x_rz $y_nz
-    vwire metal4 $plan(x_nz) [expr {$y_nz - 0.3}] [expr {$plan(y_cc) - 11.5}] 0.6
+    vwire metal4 $plan(x_nz) [expr {$y_nz - 0.3}] [expr {$plan(y_cc) - $size(cc_side) / 2.0 + 1.0}] 0.6
     hwire metal4 [expr {$plan(x_nz) - 0.3}] [expr {$x_rz + 0.25}] $y_nz 0.6
 
     # supply pins
