@@ -23,7 +23,9 @@ meas tran vbp_lowest min v(xdut.vbp) from=400n to=700n
 * last exit from a band of 0.5 mV (0.1 % of the specification's step) after the input returns
 let error = abs(v(vout) - final)
 meas tran exit when error=0.5e-3 cross=last from=401n to=1495n
-let t_recover_ns = (exit - 400n) * 1e9
+* an output that does not come back to about 0.65 V has not recovered: it reads the whole 1.1 us
+let returned = abs(final - 0.65) lt 0.05
+let t_recover_ns = (exit - 400n) * 1e9 * returned + 1100 * (1 - returned)
 let vbp_kick_mv = (vbp_final - vbp_lowest) * 1e3
 echo "t_recover_ns = $&t_recover_ns"
 echo "output_overloaded_v = $&overloaded"

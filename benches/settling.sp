@@ -24,8 +24,12 @@ let error_fall = abs(v(vout) - final_fall)
 meas tran exit_rise when error_rise=band cross=last from=100n to=395n
 meas tran exit_fall when error_fall=band cross=last from=400n to=695n
 
-let t_rise_ns = (exit_rise - 100n) * 1e9
-let t_fall_ns = (exit_fall - 400n) * 1e9
+* A step that never arrives has not settled, however still its output: both final values must lie
+* within 50 mV of 0.9 V and 0.4 V, or each time reads 300 ns, the whole window.
+let reached = (abs(final_rise - 0.9) lt 0.05) * (abs(final_fall - 0.4) lt 0.05)
+let t_rise_ns = (exit_rise - 100n) * 1e9 * reached + 300 * (1 - reached)
+let t_fall_ns = (exit_fall - 400n) * 1e9 * reached + 300 * (1 - reached)
+echo "step_reached = $&reached"
 echo "t_settle_ns = $&t_rise_ns"
 echo "t_settle_ns = $&t_fall_ns"
 echo "t_settle_rise_ns = $&t_rise_ns"

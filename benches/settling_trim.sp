@@ -42,8 +42,10 @@ foreach sign_bit 0 1
   let error_fall = abs(v(vout) - final_fall)
   meas tran exit_rise when error_rise=band cross=last from=100n to=395n
   meas tran exit_fall when error_fall=band cross=last from=400n to=695n
-  let t_rise_ns = (exit_rise - 100n) * 1e9
-  let t_fall_ns = (exit_fall - 400n) * 1e9
+  * as in the settling bench, a step that never reaches 0.9 V and 0.4 V reads the whole 300 ns window
+  let reached = (abs(final_rise - 0.9) lt 0.05) * (abs(final_fall - 0.4) lt 0.05)
+  let t_rise_ns = (exit_rise - 100n) * 1e9 * reached + 300 * (1 - reached)
+  let t_fall_ns = (exit_fall - 400n) * 1e9 * reached + 300 * (1 - reached)
   echo "t_settle_ns = $&t_rise_ns"
   echo "t_settle_ns = $&t_fall_ns"
   echo "t_settle_sign{$sign_bit}_rise_ns = $&t_rise_ns"

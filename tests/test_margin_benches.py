@@ -65,3 +65,26 @@ def test_full_scale_settling_moves_the_input_by_each_code_offset(tmp_path):
     # 0.5 V through 10 ns reaches 0.5 mV after 10 ns ln(1000) = 69.1 ns, from the middle of the 1 ns edge
     expected = 0.5 + 10 * math.log(1000)
     assert found["t_settle_ns"] == [pytest.approx(expected, abs=0.3)] * 4
+
+
+BENCH_WINDOWS = [("settling", "t_settle_ns", 300), ("settling_trim", "t_settle_ns", 300), ("overload", "t_recover_ns", 1100)]
+
+
+@pytest.mark.parametrize("bench, name, window", BENCH_WINDOWS)
+def test_an_output_that_barely_moves_reads_the_whole_window(tmp_path, bench, name, window):
+    found = run_bench(tmp_path, bench, CASES / "stuck_output.spice")
+    assert found[name] and all(value == pytest.approx(window) for value in found[name])
+
+
+@pytest.mark.parametrize("bench, name, window", BENCH_WINDOWS)
+def test_an_output_that_never_moves_fails_the_run(tmp_path, bench, name, window):
+    # no exit from the band to find, so the measure fails and with it the run
+    with pytest.raises(SimulationError):
+        run_bench(tmp_path, bench, CASES / "still_output.spice")
+
+
+def test_settling_of_a_known_pole(tmp_path):
+    found = run_bench(tmp_path, "settling", CASES / "trim_code_offsets.spice")
+    # code 0 takes the stand-in's 5 mV offset, so the output sits 10 mV low: within the 50 mV window
+    assert found["step_reached"] == [1]
+    assert found["t_settle_ns"] == [pytest.approx(0.5 + 10 * math.log(1000), abs=0.3)] * 2
