@@ -9,24 +9,32 @@ foreach block {wurtrim_core wurtrim_bias wurtrim_divider} {
 namespace eval top {
     namespace path {::draw ::tcl::mathop ::tcl::mathfunc}
 
-    # Floorplan in um. The bias block sits left of the core with a routing gap between them, and
-    # the divider below the core's input pair, under a routing channel. Every pin of the IP but vdd
-    # leaves on the bottom edge.
-    variable gap 8.0
-    variable channel 7.0
-    variable rail 2.0
+    # Floorplan in um. The bias block and the core stand side by side on a channel along the bottom
+    # edge. The divider stands upright in a column between them, beside the core's out pin, with the
+    # vbt and vbp wires on its left and the out wire on its right.
+    variable channel 3.0
+    variable clearance 0.8
+    variable lane 1.0
 
-    # gap columns, measured left of the core's outline, and channel tracks above the divider
-    variable column {vbt 6.0 out 4.0 vbp 2.0}
-    variable track {fb 1.5 out 3.0 vbt 4.5}
+    # Channel tracks, up from the bottom edge: vbt in metal1 under every drop, and fb in metal2 above
+    # it, so that vbt lies between fb and any chip wire along the bottom edge.
+    variable track {vbt 0.8 fb 1.8}
     variable wire 0.4
+
+    # Supply via stacks, one square of each via at each strap. 1.6 um holds 16 or more cuts of
+    # every via, where 0.9 mA at 105 C needs 6 via1, 4 via2 and 4 via3 (the kit's 90 C limits x 0.55).
+    variable stack 1.6
+
+    variable pins [dict create]
 }
 
-# via stack from metal2 to metal4, with a metal3 pad large enough for its minimum area
-proc top::stack {x y} {
-    via2 $x $y
-    via3 $x $y
-    rect metal3 [- $x 0.35] [- $y 0.35] [+ $x 0.35] [+ $y 0.35]
+# supply via stack from metal1 to metal4
+proc top::supply {x y} {
+    variable stack
+    foreach layer {via1 via2 via3} {
+        centred $x $y $stack $stack
+        sky130::${layer}_draw
+    }
 }
 
 # straps run half their width past each end, so that two of them meet at a corner without a notch
@@ -53,6 +61,13 @@ proc top::moved {pins name dx dy} {
     return [list $layer [+ $x1 $dx] [+ $y1 $dy] [+ $x2 $dx] [+ $y2 $dy]]
 }
 
+# a pin of the divider, which is drawn as a row and placed turned a quarter clockwise
+proc top::turned {box name dx dy} {
+    lassign [dict get $divider::pins $name] layer x1 y1 x2 y2
+    set length [lindex $box 2]
+    return [list $layer [+ $dx $y1] [+ $dy [- $length $x2]] [+ $dx $y2] [+ $dy [- $length $x1]]]
+}
+
 # A pin of the IP with its LEF direction and use. The proc is not called port, because Magic's own
 # port command resolves its name again in the caller's namespace.
 proc top::terminal {name layer x1 y1 x2 y2 class use} {
@@ -61,33 +76,77 @@ proc top::terminal {name layer x1 y1 x2 y2 class use} {
     port use $use
 }
 
+proc top::require {condition message} {
+    if {![uplevel 1 [list expr $condition]]} {
+        error "wurtrim floorplan: $message"
+    }
+}
+
 proc top::draw {} {
-    variable gap
     variable channel
-    variable rail
-    variable column
+    variable clearance
+    variable lane
     variable track
     variable wire
+    variable pins
 
+    set pins [dict create]
     set coreBox [core::draw]
     set biasBox [bias::draw]
     set dividerBox [divider::draw]
 
     # placement
-    set dividerHeight [lindex $dividerBox 3]
-    set rowY [+ $dividerHeight $channel]
     set biasWidth [lindex $biasBox 2]
-    set coreX [+ $biasWidth $gap]
-    set coreWidth [lindex $coreBox 2]
-    set width [+ $coreX $coreWidth]
+    set dividerWidth [lindex $dividerBox 3]
+    set dividerHeight [lindex $dividerBox 2]
+    set rowY $channel
+    set vbtX [+ $biasWidth $clearance]
+    set vbpX [+ $vbtX $lane]
+    set dividerX [+ $vbpX $clearance]
+    set outX [+ $dividerX $dividerWidth $clearance]
+    set coreX [+ $outX $clearance]
+    set width [+ $coreX [lindex $coreBox 2]]
     set height [+ $rowY [max [lindex $coreBox 3] [lindex $biasBox 3]]]
 
-    # The divider sits under the core and ends left of inn, so that neither vin nor fb crosses it.
-    set inn [moved $core::pins inn $coreX $rowY]
-    set inp [moved $core::pins inp $coreX $rowY]
-    lassign [centre $inn] innX
-    lassign [centre $inp] inpX
-    set dividerX [- $innX 1.0 [lindex $dividerBox 2]]
+    # supply bands: the highest vdd rail and the lowest vss rail, which the met4 straps cover
+    foreach net {vdd vss} {
+        set bias($net) [moved $bias::pins $net 0 $rowY]
+        set core($net) [moved $core::pins $net $coreX $rowY]
+    }
+    set vddBand [list [max [lindex $bias(vdd) 2] [lindex $core(vdd) 2]] \
+        [max [lindex $bias(vdd) 4] [lindex $core(vdd) 4]]]
+    set vssBand [list [min [lindex $bias(vss) 2] [lindex $core(vss) 2]] \
+        [min [lindex $bias(vss) 4] [lindex $core(vss) 4]]]
+
+    # The divider sits just above the vss strap, so that fb leaves it straight into the channel.
+    set dividerY [+ [lindex $vssBand 1] $clearance]
+    set dividerTop [+ $dividerY $dividerHeight]
+
+    foreach name {vbp vbt} {
+        set biasPin($name) [moved $bias::pins $name 0 $rowY]
+    }
+    foreach name {vbp vbt out inn inp trim5 trim4 trim3 trim2 trim1 trim0} {
+        set corePin($name) [moved $core::pins $name $coreX $rowY]
+    }
+
+    # The wiring below assumes the blocks' pins on the edges that face it.
+    foreach name {vbp vbt} {
+        require {abs([lindex $biasPin($name) 3] - $biasWidth) < 0.001} \
+            "bias pin $name is not on the bias block's right edge"
+    }
+    foreach name {vbp out} {
+        require {abs([lindex $corePin($name) 1] - $coreX) < 0.001} "core pin $name is not on the core's left edge"
+    }
+    foreach name {vbt inn inp trim5 trim4 trim3 trim2 trim1 trim0} {
+        require {abs([lindex $corePin($name) 2] - $rowY) < 0.001} "core pin $name is not on the core's bottom edge"
+    }
+    require {$dividerTop + $clearance <= [lindex $corePin(vbp) 2]} "the core's vbp pin is lower than the divider's top"
+    require {$dividerTop + $clearance <= min([lindex $bias(vdd) 2], [lindex $core(vdd) 2])} \
+        "a vdd rail is lower than the divider's top"
+    foreach pin [list $biasPin(vbp) $biasPin(vbt) $corePin(vbp) $corePin(out)] {
+        require {[lindex $pin 4] + $clearance <= [lindex $vddBand 0]} "a column pin reaches the vdd strap"
+        require {[lindex $pin 2] - $clearance >= [lindex $vssBand 1]} "a column pin reaches the vss strap"
+    }
 
     load wurtrim -silent
     box values -1000um -1000um 1000um 1000um
@@ -98,93 +157,110 @@ proc top::draw {} {
     box values 0um 0um 0um 0um
     getcell wurtrim_bias child 0 0 parent 0um [grid $rowY]um
     getcell wurtrim_core child 0 0 parent [grid $coreX]um [grid $rowY]um
-    getcell wurtrim_divider child 0 0 parent [grid $dividerX]um 0um
 
-    # vdd: the blocks' top rails joined across the gap, pin on the top edge
-    lassign [moved $core::pins vdd $coreX $rowY] layer x1 coreVddLow x2 coreVddHigh
-    lassign [moved $bias::pins vdd 0 $rowY] layer x1 biasVddLow x2 biasVddHigh
-    rect metal1 0 $coreVddLow $width $coreVddHigh
-    if {$biasVddHigh < $coreVddLow} {
-        rect metal1 0 $biasVddLow $rail $coreVddHigh
+    # turned clockwise, the divider's origin is its upper left corner
+    getcell wurtrim_divider 90 child 0 0 parent [grid $dividerX]um [grid $dividerTop]um
+
+    set dividerOut [turned $dividerBox out $dividerX $dividerY]
+    set dividerFb [turned $dividerBox fb $dividerX $dividerY]
+    set dividerVss [turned $dividerBox vss $dividerX $dividerY]
+
+    # Supplies: each block's rail joined across the column on metal1, a met4 strap across the whole
+    # cell over the rails, and one via stack in the column. Each join reaches 1 um into a block on
+    # that block's own rail, because the DAC's vss rail is only 1.6 um high. The vss strap lies over
+    # the bottom rails rather than along the bottom edge, so that no strap runs beside fb's track.
+    set stackX [/ [+ $vbpX [lindex [centre $dividerFb] 0]] 2.0]
+    foreach {net band} [list vdd $vddBand vss $vssBand] {
+        lassign $bias($net) layer x1 biasLow x2 biasHigh
+        lassign $core($net) layer x1 coreLow x2 coreHigh
+        rect metal1 [- $biasWidth 1.0] $biasLow $biasWidth $biasHigh
+        rect metal1 $biasWidth [min $biasLow $coreLow] $coreX [max $biasHigh $coreHigh]
+        rect metal1 $coreX $coreLow [+ $coreX 1.0] $coreHigh
+        supply $stackX [/ [+ {*}$band] 2.0]
     }
-
-    # vss: the blocks' bottom rails joined across the gap and tied down both sides to the bottom
-    # rail under the divider. The DAC's rail is only 1.6 um high, so nothing is painted above that.
-    set low [+ $rowY 1.6]
-    rect metal1 [- $biasWidth 1.0] $rowY [+ $coreX 1.0] $low
-    rect metal1 0 0 $width $rail
-    rect metal1 0 0 $rail $low
-    rect metal1 [- $width $rail] 0 $width $low
+    lassign $dividerVss layer x1 y1 x2 y2
+    rect metal1 $x1 [lindex $vssBand 0] $x2 [+ $y1 1.0]
 
     # Straps start and end on the pins' centres, so that their overhang stays on the pin's metal.
 
-    # vbp: bias right edge to the core's left edge, jogging in the gap
-    set pinBias [moved $bias::pins vbp 0 $rowY]
-    set pinCore [moved $core::pins vbp $coreX $rowY]
-    lassign [centre $pinBias] xa ya
-    lassign [centre $pinCore] xb yb
-    set x [- $coreX [dict get $column vbp]]
-    hstrap metal2 $xa $x $ya
-    vstrap metal2 $x $ya $yb
-    hstrap metal2 $x $xb $yb
+    # vbp: bias right edge to the core's left edge, jogging left of the divider
+    lassign [centre $biasPin(vbp)] xa ya
+    lassign [centre $corePin(vbp)] xb yb
+    hstrap metal2 $xa $vbpX $ya
+    vstrap metal2 $vbpX $ya $yb
+    hstrap metal2 $vbpX $xb $yb
 
-    # out: the core's left edge, down the gap to the channel, over to the divider, on down to the vout pin
-    set pinOut [moved $core::pins out $coreX $rowY]
-    set pinDividerOut [moved $divider::pins out $dividerX 0]
-    lassign [centre $pinOut] xo yo
-    lassign [centre $pinDividerOut] xd yd
-    set x [- $coreX [dict get $column out]]
-    set y [+ $dividerHeight [dict get $track out]]
-    hstrap metal3 $x $xo $yo
-    rect metal3 [- $x [/ $wire 2]] 0 [+ $x [/ $wire 2]] [+ $yo [/ $wire 2]]
-    hstrap metal3 $x $xd $y
-    vstrap metal2 $xd $yd $y
-    via2 $xd $y
-    terminal vout metal3 [- $x [/ $wire 2]] 0 [+ $x [/ $wire 2]] 0.5 output analog
+    # out: the core's out pin and the divider's, down the right of the divider to the vout pin
+    lassign [centre $corePin(out)] xo yo
+    lassign [centre $dividerOut] xd yd
+    hstrap metal3 $outX $xo $yo
+    hstrap metal3 $xd $outX $yd
+    rect metal3 [- $outX [/ $wire 2]] 0 [+ $outX [/ $wire 2]] [+ [max $yo $yd] [/ $wire 2]]
+    terminal vout metal3 [- $outX [/ $wire 2]] 0 [+ $outX [/ $wire 2]] 0.5 output analog
 
-    # fb: the divider's tap up to the core's inn
-    set pinFb [moved $divider::pins fb $dividerX 0]
-    lassign [centre $pinFb] xf yf
-    set y [+ $dividerHeight [dict get $track fb]]
+    # fb: the divider's pin straight down into the channel and along it to the core's inn
+    lassign [centre $dividerFb] xf yf
+    lassign [centre $corePin(inn)] innX innY
+    set y [dict get $track fb]
+    foreach name {vbt trim5 trim4 trim3 trim2 trim1 trim0} {
+        lassign [centre $corePin($name)] x
+        require {$x < $xf - 1.0 || $x > $innX + 1.0} "core pin $name lies across the fb track"
+    }
     vstrap metal2 $xf $yf $y
-    via2 $xf $y
-    hstrap metal3 $xf $innX $y
-    vstrap metal3 $innX $y [lindex [centre $inn] 1]
+    hstrap metal2 $xf $innX $y
+    via2 $innX $y
+    vstrap metal3 $innX $y $innY
 
     # vin: the core's inp straight down to the bottom edge
-    vwire metal3 $inpX 0 [lindex $inp 2] [- [lindex $inp 3] [lindex $inp 1]]
-    terminal vin metal3 [- $inpX 0.15] 0 [+ $inpX 0.15] 0.5 input analog
+    lassign [centre $corePin(inp)] inpX
+    lassign $corePin(inp) layer x1 y1 x2 y2
+    vwire metal3 $inpX 0 $y2 [- $x2 $x1]
+    terminal vin metal3 $x1 0 $x2 0.5 input analog
 
-    # vbt: bias right edge into the gap, down in metal4 under the channel, across to the DAC
-    set pinBias [moved $bias::pins vbt 0 $rowY]
-    set pinCore [moved $core::pins vbt $coreX $rowY]
-    lassign [centre $pinBias] xa ya
-    lassign [centre $pinCore] xv yv
-    set x [- $coreX [dict get $column vbt]]
-    set y [+ $dividerHeight [dict get $track vbt]]
-    hstrap metal2 $xa $x $ya
-    stack $x $ya
-    vstrap metal4 $x $y $ya
-    stack $x $y
-    hstrap metal4 $x $xv $y
-    stack $xv $y
+    # vbt: bias right edge to the first lane, down in metal3, along the channel in metal1 to the DAC
+    lassign [centre $biasPin(vbt)] xa ya
+    lassign [centre $corePin(vbt)] xv yv
+    set y [dict get $track vbt]
+    hstrap metal2 $xa $vbtX $ya
+    via2 $vbtX $ya
+    vstrap metal3 $vbtX $ya $y
+    via2 $vbtX $y
+    via1 $vbtX $y
+    hstrap metal1 $vbtX $xv $y
+    via1 $xv $y
     vstrap metal2 $xv $y $yv
 
     # trim pins straight down to the bottom edge
     foreach name {trim5 trim4 trim3 trim2 trim1 trim0} {
-        set pinTrim [moved $core::pins $name $coreX $rowY]
-        lassign [centre $pinTrim] xt
-        set half [/ [- [lindex $pinTrim 3] [lindex $pinTrim 1]] 2.0]
-        vwire metal2 $xt 0 [lindex $pinTrim 2] [* 2 $half]
-        terminal $name metal2 [- $xt $half] 0 [+ $xt $half] 0.5 input signal
+        lassign [centre $corePin($name)] xt
+        lassign $corePin($name) layer x1 y1 x2 y2
+        vwire metal2 $xt 0 $y2 [- $x2 $x1]
+        terminal $name metal2 $x1 0 $x2 0.5 input signal
     }
 
-    # supply pins on the edges
-    terminal vdd metal1 [- $width 3.0] [- $coreVddHigh $rail] [- $width 1.0] $coreVddHigh inout power
-    terminal vss metal1 [- $width 3.0] 0 [- $width 1.0] $rail inout ground
+    # supply pins: the met4 straps, which the chip's power grid lands on
+    terminal vdd metal4 0 [lindex $vddBand 0] $width [lindex $vddBand 1] inout power
+    terminal vss metal4 0 [lindex $vssBand 0] $width [lindex $vssBand 1] inout ground
 
     select clear
     return [list 0.0 0.0 $width $height]
+}
+
+# The LEF abstract obstructs every metal over the whole outline but the pins, so that no chip wire
+# passes over Cc, Cf, fb, nz or the bias nets. Magic's -hide covers only each layer's own shapes,
+# so the obstruction layers are painted over the outline first and the pins painted back on top.
+# This runs after the GDS is written, because the obstruction replaces the top cell's own wiring.
+# The kit's technology locks the obstruction types, so they are unlocked first.
+proc top::obstruct {outline} {
+    variable pins
+    lassign $outline x1 y1 x2 y2
+    foreach layer {obsm1 obsm2 obsm3 obsm4 obsm5} {
+        tech unlock $layer
+        rect $layer $x1 $y1 $x2 $y2
+    }
+    dict for {name pin} $pins {
+        rect {*}$pin
+    }
 }
 
 # Batch run: draw, then write the GDS and the LEF abstract into the working folder
@@ -193,6 +269,7 @@ if {[catch {
     puts "wurtrim outline (um): $outline"
     load wurtrim
     gds write wurtrim.gds
+    top::obstruct $outline
     lef write wurtrim.lef -hide
 } message]} {
     puts stderr "wurtrim: $message $::errorInfo"

@@ -1,4 +1,4 @@
-# Wurtrim feedback divider: two res_high_po resistors of four units each, interleaved in one row
+# Wurtrim feedback divider: two res_high_po resistors of four units each, interleaved in one row, and Cf
 
 source [file join [file dirname [file normalize [info script]]] draw.tcl]
 
@@ -11,12 +11,14 @@ namespace eval divider {
     array set size {
         width  2.85
         length 16.3
+        cf     10.0
     }
 
     # Row from left to right, D a dummy tied to vss. A is the top resistor (out to fb), B the bottom
     # one (fb to vss). Both have their centroid in the middle of the row, and each chain needs one
     # strap of one, two and three unit pitches, so the two resistors carry equal strap lengths.
-    variable row {D A B B A B A A B D}
+    # A ends next to Cf, at the right end of the row, so out and fb both reach Cf in a few microns.
+    variable row {D B A A B A B B A D}
 
     # Floorplan in um, origin at the lower left corner of the cell
     variable plan
@@ -31,6 +33,9 @@ namespace eval divider {
         track      0.4
         track_step 0.6
         pin        0.5
+        cf_gap     0.5
+        cf_margin  0.5
+        cf_contact 2.0
     }
 
     variable pins [dict create]
@@ -49,10 +54,22 @@ proc divider::draw {} {
     set pitch [expr {$size(width) + $plan(gap)}]
     set ring_inner [expr {$plan(ring_inset) + $plan(ring)}]
     set first_x [expr {$ring_inner + $plan(clearance) + $size(width) / 2.0}]
-    set W [expr {2 * $first_x + ($count - 1) * $pitch}]
+    set row_width [expr {2 * $first_x + ($count - 1) * $pitch}]
     set H $plan(height)
 
     generate divider_unit sky130_fd_pr__res_high_po_2p85 [list w $size(width) l $size(length) guard 0]
+    generate divider_cf sky130_fd_pr__cap_mim_m3_1 [list w $size(cf) l $size(cf)]
+
+    # Cf's outline is its bottom plate, which the generator centres on the cell's origin.
+    load divider_cf
+    select top cell
+    lassign [box values] cf_x1 cf_y1 cf_x2 cf_y2
+    set cf_half_width [magic::i2u [expr {($cf_x2 - $cf_x1) / 2}]]
+    set cf_half_height [magic::i2u [expr {($cf_y2 - $cf_y1) / 2}]]
+    select clear
+
+    set x_cf [expr {$row_width + $plan(cf_gap) + $cf_half_width}]
+    set W [expr {$x_cf + $cf_half_width + $plan(cf_margin)}]
 
     load wurtrim_divider -silent
     box values -1000um -1000um 1000um 1000um
@@ -75,9 +92,9 @@ proc divider::draw {} {
         put divider_unit [lindex $xs end] $y_unit
     }
 
-    # p-tap guard ring, its bottom bar under the vss rail
+    # p-tap guard ring around the row, its bottom bar under the vss rail
     set left $plan(ring_inset)
-    set right [expr {$W - $plan(ring_inset)}]
+    set right [expr {$row_width - $plan(ring_inset)}]
     set top [expr {$H - $plan(ring_inset)}]
     set bottom 0.7
     set w $plan(ring)
@@ -100,9 +117,8 @@ proc divider::draw {} {
     set y_low [expr {$y_head_bottom - $step / 2.0}]
     set y_high [expr {$y_head_bottom + $step / 2.0}]
     set straps [list \
-        $y_fb                        2 7 \
-        $y_head_top                  4 6 \
-        [expr {$y_head_top - $step}] 3 5 \
+        $y_head_top                  3 5 \
+        [expr {$y_head_top - $step}] 4 6 \
         $y_high                      1 4 \
         $y_high                      5 8 \
         $y_low                       2 3 \
@@ -115,25 +131,39 @@ proc divider::draw {} {
         hwire metal2 [expr {$xa - 0.2}] [expr {$xb + 0.2}] $y $plan(track)
     }
 
-    # out: the first A unit's top head straight up to the top edge
-    set x_out [lindex $xs 1]
-    set y_out [expr {$y_head_top + $step}]
+    # fb: the top track from the first A unit past Cf to the right edge
+    via1 [lindex $xs 2] $y_fb
+    via1 [lindex $xs 7] $y_fb
+    hwire metal2 [expr {[lindex $xs 2] - 0.2}] $W $y_fb $plan(track)
+
+    # Cf, its top plate up on fb: a via stack on the fb track and metal4 down onto the plate
+    put divider_cf $x_cf $y_unit
+    set x_top [expr {$x_cf + $plan(cf_contact)}]
+    via2 $x_top $y_fb
+    via3 $x_top $y_fb
+    rect metal3 [expr {$x_top - 0.35}] [expr {$y_fb - 0.35}] [expr {$x_top + 0.35}] [expr {$y_fb + 0.35}]
+    vwire metal4 $x_top [expr {$y_unit + $cf_half_height - 1.0}] [expr {$y_fb + 0.3}] 0.6
+
+    # out: the last A unit's top head up to metal3, out to the top edge and across onto Cf's bottom plate
+    set x_out [lindex $xs 8]
+    set y_out [expr {$y_head_top - 0.2}]
     via1 $x_out $y_out
-    vwire metal2 $x_out $y_out $H $plan(track)
+    via2 $x_out $y_out
+    set x_plate [expr {$x_cf - $cf_half_width + 1.0}]
+    vwire metal3 $x_out $y_out $H $plan(track)
+    hwire metal3 [expr {$x_out - 0.2}] [expr {$x_plate + 0.2}] $y_out $plan(track)
+    vwire metal3 $x_plate [expr {$y_unit + $cf_half_height - 1.0}] [expr {$y_out + 0.2}] $plan(track)
 
-    # fb: up from its track in the middle of the row
-    set x_fb [expr {($first_x + [lindex $xs end]) / 2.0}]
-    vwire metal2 $x_fb $y_fb $H $plan(track)
-
-    # vss: the last B unit's top head joined to the right dummy's
-    set x_last [lindex $xs end-1]
-    rect metal1 $x_last [expr {$y_head_top - $head_half}] [lindex $xs end] [expr {$y_head_top + $head_half}]
+    # vss: the last B unit's top head joined to the left dummy's
+    set x_last [lindex $xs 1]
+    rect metal1 [lindex $xs 0] [expr {$y_head_top - $head_half}] $x_last [expr {$y_head_top + $head_half}]
 
     # ports
     set half [expr {$plan(track) / 2.0}]
     set y_pin [grid [expr {$H - $plan(pin)}]]
-    pin out metal2 [grid [expr {$x_out - $half}]] $y_pin [grid [expr {$x_out + $half}]] [grid $H] 1
-    pin fb metal2 [grid [expr {$x_fb - $half}]] $y_pin [grid [expr {$x_fb + $half}]] [grid $H] 2
+    set x_pin [grid [expr {$W - $plan(pin)}]]
+    pin out metal3 [grid [expr {$x_out - $half}]] $y_pin [grid [expr {$x_out + $half}]] [grid $H] 1
+    pin fb metal2 $x_pin [grid [expr {$y_fb - $half}]] [grid $W] [grid [expr {$y_fb + $half}]] 2
     pin vss metal1 0.000 0.000 [grid $W] [grid $plan(rail)] 3
 
     select clear
