@@ -161,7 +161,7 @@ PASS or OPEN.
 | Folder | Contents |
 |---|---|
 | `netlist/` | one hand-written subcircuit a block, the top level `wurtrim`, which includes them, and `make_trimdac.py`, which types out the DAC's 31 unit sources |
-| `benches/` | ngspice decks, one a row of the specification, `core_loop.sp` for the core alone, `divider.sp` for the divider's ratio, and the model fit's two decks (`model_fit.sp`, `model_stages.sp`) |
+| `benches/` | ngspice decks, one a row of the specification, `divider.sp` for the divider's ratio, and the model fit's two decks (`model_fit.sp`, `model_stages.sp`) |
 | `model/` | `wurtrim_core.va`, the Verilog-A model of the core, its generated cards `wurtrim_core_cards.lib` and the example `example.sp` |
 | `layout/` | one Magic script a drawn block (`wurtrim_bias.tcl`, `wurtrim_core.tcl`, `wurtrim_divider.tcl`) built from the kit's device generators, `wurtrim.tcl`, which places and straps them into the whole IP, `draw.tcl`, the drawing helpers that every script sources, `render.py` for the pictures and `pins.py` for the pin tables |
 | `gmid/` | the gm/ID sweep and the sizing script |
