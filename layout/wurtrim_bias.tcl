@@ -1,4 +1,4 @@
-# Wurtrim bias layout: beta multiplier, start-up and trim reference, drawn from the SKY130 device generators
+# Wurtrim bias layout: beta multiplier, vbp sink, start-up and trim reference, from the SKY130 device generators
 
 source [file join [file dirname [file normalize [info script]]] draw.tcl]
 
@@ -6,12 +6,13 @@ namespace eval bias {
     namespace path ::draw
 
     # Device sizes in um, per finger. Split devices keep the schematic's totals:
-    # XMN1 is 2 x 8 and XMN2 4 x 4 x 8.
+    # XMN1 is 2 x 8 and XMN2 4 x 4 x 8. XMS is one 15-finger device of XMN1's fingers.
     variable size
     array set size {
         beta_finger   8.0
         beta_length   2.0
         beta_fingers  4
+        sink_fingers  15
 
         rb_width      2.85
         rb_length     8.99
@@ -19,44 +20,48 @@ namespace eval bias {
         rc_width      0.35
         rc_length     29.13
         rc_segments   10
+
+        cap_side      7.0
     }
 
     # Floorplan in um, origin at the lower left corner of the cell
     variable plan
     array set plan {
         width         75.8
-        height        69.9
+        height        58.5
         rail          2.0
         left          1.6
         gap           0.6
 
         y_beta        8.5
-        p_tap_bar     14.0
-        n2_top        26.0
+        sink_bottom   13.85
+        p_tap_bar     22.4
+        n2_top        34.4
         well_bottom   38.0
         well_right    53.8
-        well_top_band 66.0
+        well_top_band 54.6
         p2_bottom     41.0
         n_tap_bar     46.0
-        p1_bottom     60.0
+        p1_bottom     48.6
         tap_width     0.6
         edge_strap    0.6
 
-        y_beta_vbp    10.5
+        y_beta_vpm    10.5
         y_beta_sb     6.5
-        y_n2_vbp      15.3
-        y_n2_vbt      16.1
-        y_n2_dc       16.9
-        y_n2_st       17.7
-        y_n2_gc       20.0
-        y_n2_nc       24.0
-        y_n2_vbn      27.5
+        y_sink_vbp    17.85
+        y_n2_vpm      23.7
+        y_n2_vbt      24.5
+        y_n2_dc       25.3
+        y_n2_st       26.1
+        y_n2_gc       28.4
+        y_n2_nc       32.4
+        y_n2_vbn      35.9
         y_p2_vbn      39.6
-        y_p1_vbt      58.5
+        y_vbt         53.6
 
         x_st          1.0
         x_vbn         54.6
-        x_vbp         55.4
+        x_vpm         55.4
         x_vbt         56.2
         x_dc          57.0
         x_gc          57.8
@@ -65,6 +70,11 @@ namespace eval bias {
         x_resistor    58.8
         y_rb          3.5
         y_rc          18.3
+
+        x_cap         48.5
+        y_cap         42.5
+        y_cap_dc      42.0
+        x_cap_vdd     51.0
     }
 
     variable devices [dict create]
@@ -86,7 +96,11 @@ proc bias::make_devices {} {
     device bias_mn1 $nfet [concat $beta nf 1 $top]
     device bias_beta_dummy $nfet [concat $beta nf 1 $top]
 
-    # NMOS row above the pair
+    # sink row above the pair, mirrored so that the two gate bars meet
+    device bias_ms $nfet [concat $beta nf $size(sink_fingers) $bottom]
+    device bias_sink_dummy $nfet [concat $beta nf 1 $bottom]
+
+    # NMOS row above the sink
     device bias_mst $nfet [concat w 0.42 l 1 nf 1 $top]
     device bias_msn $nfet [concat w 4 l 1 nf 1 $top]
     device bias_msp $nfet [concat w 3.65 l 2 nf 1 $top]
@@ -102,6 +116,9 @@ proc bias::make_devices {} {
     device bias_mpt $pfet [concat w 0.5 l 4 nf 10 $bottom]
     device bias_mpa $pfet [concat w 4 l 1 nf 1 $bottom]
     device bias_mpb $pfet [concat w 2 l 1 nf 1 $bottom]
+
+    # loop capacitor
+    device bias_cloop sky130_fd_pr__cap_mim_m3_1 [list w $size(cap_side) l $size(cap_side)]
 
     # resistors, each an array of separate segments that the top cell joins in series
     device bias_rb sky130_fd_pr__res_high_po_2p85 \
@@ -150,10 +167,14 @@ proc bias::extend {info k y} {
     }
 }
 
-# Cover a dummy with metal1 so that its gate, source and drain form one net, down to y.
+# Cover a dummy with metal1 from its gate contacts on to y, so that its gate, source and drain
+# form one net.
 proc bias::dummy_fill {info y} {
-    set top [expr {[dict get $info top] + [dict get $info gate] + 0.165}]
-    rect metal1 [dict get $info left] $y [dict get $info right] $top
+    if {$y < [dict get $info y]} {
+        rect metal1 [dict get $info left] $y [dict get $info right] [expr {[band_y $info top] + 0.165}]
+    } else {
+        rect metal1 [dict get $info left] [expr {[band_y $info bottom] - 0.165}] [dict get $info right] $y
+    }
 }
 
 # A metal2 run from a point to a column, landing on the column with a via2.
@@ -242,7 +263,7 @@ proc bias::draw {} {
             }
             bias_mn2 {
                 strap $info 0 $plan(y_beta_sb)
-                strap $info 1 $plan(y_beta_vbp)
+                strap $info 1 $plan(y_beta_vpm)
             }
         }
     }
@@ -250,11 +271,34 @@ proc bias::draw {} {
     set last [lindex $pair end-1]
     set y_bar [gate_bar $first $last top]
 
-    # pair tracks: vbp and vbn to their columns, sb to the resistor
-    to_column [strip_x $first 1] $plan(y_beta_vbp) $plan(x_vbp) 0.5
+    # pair tracks: vpm and vbn to their columns, sb to the resistor
+    to_column [strip_x $first 1] $plan(y_beta_vpm) $plan(x_vpm) 0.5
     set x_via [expr {[strip_x $last [dict get $last nf]] - 0.6}]
     via1 $x_via $y_bar
     to_column $x_via $y_bar $plan(x_vbn)
+
+    # XMS above the pair, centred on XMN1's fingers, with a dummy at each end. Its gate bar faces
+    # the pair's, and one metal1 plate joins the two.
+    set centre [expr {([dict get [lindex $pair 2] x] + [dict get [lindex $pair 5] x]) / 2.0}]
+    set dummy [dict get $devices bias_sink_dummy width]
+    set span [expr {[dict get $devices bias_ms width] + 2 * ($dummy + $plan(gap))}]
+    set sink [row {bias_sink_dummy bias_ms bias_sink_dummy} [expr {$centre - $span / 2.0}] \
+        $plan(sink_bottom) bottom]
+    lassign $sink sink_left ms sink_right
+    dummy_fill $sink_left $plan(p_tap_bar)
+    dummy_fill $sink_right $plan(p_tap_bar)
+    set y_sink_bar [gate_bar $ms $ms bottom]
+    rect metal1 [expr {[strip_x $ms 0] + 0.165}] [expr {$y_bar - 0.115}] \
+        [expr {[strip_x $ms [dict get $ms nf]] - 0.165}] [expr {$y_sink_bar + 0.115}]
+
+    # XMS sources up to the p-tap bar, drains on a metal2 strap out to the vbp pin at the right edge
+    for {set k 0} {$k <= [dict get $ms nf]} {incr k 2} {
+        extend $ms $k $plan(p_tap_bar)
+    }
+    set y $plan(y_sink_vbp)
+    strap $ms 1 $y
+    hwire metal2 [strip_x $ms [dict get $ms nf]] $W $y 0.5
+    pin vbp metal2 [expr {$W - 0.5}] [expr {$y - 0.2}] $W [expr {$y + 0.2}]
 
     # NMOS row: start-up, vbn copies and the nc mirror, tops aligned
     set n2 [row {bias_mst bias_msn bias_msp bias_mi1 bias_msc bias_mnc} $plan(left) $plan(n2_top) top]
@@ -268,12 +312,12 @@ proc bias::draw {} {
     }
 
     # drains down to their tracks
-    foreach info [list $mst $msn $msp $mi1 $msc] track {vbp st vbt dc vbt} {
+    foreach info [list $mst $msn $msp $mi1 $msc] track {vpm st vbt dc vbt} {
         set y $plan(y_n2_$track)
         extend $info 1 $y
         via1 [strip_x $info 1] $y
     }
-    to_column [strip_x $mst 1] $plan(y_n2_vbp) $plan(x_vbp)
+    to_column [strip_x $mst 1] $plan(y_n2_vpm) $plan(x_vpm)
     to_column [strip_x $msp 1] $plan(y_n2_vbt) $plan(x_vbt)
     to_column [strip_x $mi1 1] $plan(y_n2_dc) $plan(x_dc)
     to_column [strip_x $msn 1] $plan(y_n2_st) $plan(x_st)
@@ -313,10 +357,15 @@ proc bias::draw {} {
     via1 [strip_x $mb 1] $y
     hwire metal2 [expr {[strip_x $mnc 1] - 0.13}] [expr {[strip_x $mb 1] + 0.13}] $y 0.4
 
-    set y_dc [gate_bar $mb $mb top]
-    set x_via [expr {[dict get $mb right] - 0.4}]
-    via1 $x_via $y_dc
-    to_column $x_via $y_dc $plan(x_dc)
+    # XMB's gate reaches dc through RLINK, a 0.3 um square of metal1 marked as a resistor, which
+    # gives the loop bench two nets to put its probe between
+    set y_gate [gate_bar $mb $mb top]
+    set x_link [expr {[dict get $mb right] + 0.3}]
+    hwire metal1 [expr {[dict get $mb right] - 0.5}] [expr {$x_link + 1.2}] $y_gate 0.3
+    rect rmetal1 $x_link [expr {$y_gate - 0.15}] [expr {$x_link + 0.3}] [expr {$y_gate + 0.15}]
+    set x_via [expr {$x_link + 0.9}]
+    via1 $x_via $y_gate
+    to_column $x_via $y_gate $plan(x_dc)
 
     # PMOS row below the n-tap bar: XMPU2, XMPU1 and XMA, bottoms aligned
     set p2 [row {bias_mpu bias_mpu bias_ma} $plan(left) $plan(p2_bottom) bottom]
@@ -349,6 +398,19 @@ proc bias::draw {} {
     via1 [strip_x $ma 1] [dict get $ma y]
     to_column [strip_x $ma 1] [dict get $ma y] $plan(x_dc)
 
+    # Loop capacitor over XMA, mirrored so that its bottom plate's metal4 strip lies on the left,
+    # clear of the top plate's run to the dc column; the bottom plate drops onto the n-tap bar.
+    put bias_cloop $plan(x_cap) $plan(y_cap) h
+    hwire metal4 [expr {$plan(x_cap) + 3.5}] [expr {$plan(x_dc) + 0.2}] $plan(y_cap_dc) 0.6
+    via3 $plan(x_dc) $plan(y_cap_dc)
+    set y [expr {$plan(n_tap_bar) + $tap / 2.0}]
+    rect metal3 [expr {$plan(x_cap_vdd) - 0.8}] [expr {$plan(y_cap) + 3.0}] \
+        [expr {$plan(x_cap_vdd) + 0.8}] [expr {$y + 0.3}]
+    foreach x [list [expr {$plan(x_cap_vdd) - 0.4}] [expr {$plan(x_cap_vdd) + 0.4}]] {
+        via1 $x $y
+        via2 $x $y
+    }
+
     # PMOS row under the vdd rail: XMPT, XMPA and XMPB, sources up to the rail
     set p1 [row {bias_mpt bias_mpa bias_mpb} $plan(left) $plan(p1_bottom) bottom]
     lassign $p1 mpt mpa mpb
@@ -364,22 +426,20 @@ proc bias::draw {} {
     extend $mpa 1 [band_y $mpa bottom]
     extend $mpb 1 $y_vdd
 
-    # vbt from XMPT's gate to its column and the right edge
+    # vbt from XMPT's gate up over the row, to its column and the right edge
     set y_vbt [gate_bar $mpt $mpt bottom]
     set x_via [strip_x $mpt 9]
     via1 $x_via $y_vbt
-    vwire metal2 $x_via $plan(y_p1_vbt) $y_vbt 0.3
-    hwire metal2 [expr {$x_via - 0.15}] $W $plan(y_p1_vbt) 0.4
-    via2 $plan(x_vbt) $plan(y_p1_vbt)
-    pin vbt metal2 [expr {$W - 0.5}] [expr {$plan(y_p1_vbt) - 0.2}] $W [expr {$plan(y_p1_vbt) + 0.2}]
+    vwire metal2 $x_via $y_vbt $plan(y_vbt) 0.3
+    hwire metal2 [expr {$x_via - 0.15}] $W $plan(y_vbt) 0.4
+    via2 $plan(x_vbt) $plan(y_vbt)
+    pin vbt metal2 [expr {$W - 0.5}] [expr {$plan(y_vbt) - 0.2}] $W [expr {$plan(y_vbt) + 0.2}]
 
-    # vbp from the XMPA and XMPB gates to its column and the right edge
-    set y_vbp [gate_bar $mpa $mpb bottom]
+    # vpm from the XMPA and XMPB gates to its column
+    set y_vpm [gate_bar $mpa $mpb bottom]
     set x_via [strip_x $mpb 1]
-    via1 $x_via $y_vbp
-    hwire metal2 $x_via $W $y_vbp 0.4
-    via2 $plan(x_vbp) $y_vbp
-    pin vbp metal2 [expr {$W - 0.5}] [expr {$y_vbp - 0.2}] $W [expr {$y_vbp + 0.2}]
+    via1 $x_via $y_vpm
+    to_column $x_via $y_vpm $plan(x_vpm)
 
     # vbn from XMPB's drain
     set y_vbn [dict get $mpb y]
@@ -388,8 +448,8 @@ proc bias::draw {} {
 
     # columns
     vwire metal3 $plan(x_vbn) [band_y $first top] $y_vbn 0.3
-    vwire metal3 $plan(x_vbp) $plan(y_beta_vbp) $y_vbp 0.3
-    vwire metal3 $plan(x_vbt) $plan(y_n2_vbt) $plan(y_p1_vbt) 0.3
+    vwire metal3 $plan(x_vpm) $plan(y_beta_vpm) $y_vpm 0.3
+    vwire metal3 $plan(x_vbt) $plan(y_n2_vbt) $plan(y_vbt) 0.3
     vwire metal3 $plan(x_dc) $plan(y_n2_dc) [dict get $ma y] 0.3
 
     # XRB, five segments in series under XRC: sb comes in at the top of the first segment

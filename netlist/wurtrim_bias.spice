@@ -40,7 +40,16 @@ XMI1 dc vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58
 * weak inversion, Vsg sets the current
 XMA dc gc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 * wide for headroom at ss_cold
-XMB nc dc gc gc sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+XMB nc mb_gate gc gc sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+* loop probe point
+* A 0.3 um square of metal1 between dc and XMB's gate, so that benches/bias_loop.sp can put Tian's probe
+* across it on the extracted block.
+RLINK dc mb_gate sky130_fd_pr__res_generic_m1 w=0.3 l=0.3
+* loop compensation
+* dc is the loop's only high-impedance node, so 0.1 pF there sets the crossover at gm(XMA)/C, 2.8 to 6.3 MHz,
+* well below the poles at gc. Without it the schematic's loop crossed at 26 to 49 MHz with 27 to 35 degrees.
+* A MIM because vdd - dc runs from 0.45 V to 1.3 V over the corners, and to vdd because dc follows it.
+XCLOOP dc vdd sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 * about 300 kOhm in ten segments, 1.5 uA
 * Nine extra heads take 8.7 um off the total body length, 291.3 um in place of 300.
 XRC1 vdd rc1 vss sky130_fd_pr__res_high_po w=0.35 l=29.13
