@@ -24,11 +24,12 @@ namespace eval bias {
         cap_side      7.0
     }
 
-    # Floorplan in um, origin at the lower left corner of the cell
+    # Floorplan in um, origin at the lower left corner of the cell. The metal3 columns (x_vbn to x_gc)
+    # run over the resistors' first segments.
     variable plan
     array set plan {
-        width         75.8
-        height        58.5
+        width         71.8
+        height        55.6
         rail          2.0
         left          1.6
         gap           0.6
@@ -37,12 +38,12 @@ namespace eval bias {
         sink_bottom   13.85
         p_tap_bar     22.4
         n2_top        34.4
-        well_bottom   38.0
+        well_bottom   36.8
         well_right    53.8
-        well_top_band 54.6
-        p2_bottom     41.0
-        n_tap_bar     46.0
-        p1_bottom     48.6
+        well_top_band 51.7
+        p2_bottom     39.8
+        n_tap_bar     44.8
+        p1_bottom     46.8
         tap_width     0.6
         edge_strap    0.6
 
@@ -56,8 +57,8 @@ namespace eval bias {
         y_n2_gc       28.4
         y_n2_nc       32.4
         y_n2_vbn      35.9
-        y_p2_vbn      39.6
-        y_vbt         53.6
+        y_p2_vbn      38.4
+        y_vbt         51.4
 
         x_st          1.0
         x_vbn         54.6
@@ -67,13 +68,13 @@ namespace eval bias {
         x_gc          57.8
 
         x_island      24.4
-        x_resistor    58.8
-        y_rb          3.5
-        y_rc          18.3
+        x_resistor    54.8
+        y_rb          2.4
+        y_rc          17.2
 
         x_cap         48.5
-        y_cap         42.5
-        y_cap_dc      42.0
+        y_cap         41.3
+        y_cap_dc      40.8
         x_cap_vdd     51.0
     }
 
