@@ -9,9 +9,10 @@ foreach block {wurtrim_core wurtrim_bias wurtrim_divider} {
 namespace eval top {
     namespace path {::draw ::tcl::mathop ::tcl::mathfunc}
 
-    # Floorplan in um. The bias block and the core stand side by side on a channel along the bottom
-    # edge. The divider stands upright in a column between them, beside the core's out pin, with the
-    # vbt and vbp wires on its left and the out wire on its right.
+    # Floorplan in um. The bias block and the core stand side by side above a channel along the bottom
+    # edge, with their tops (and vdd rails) level; a shorter bias block leaves a gap under it, which its
+    # vss riser crosses. The divider stands upright in a column between them, beside the core's out
+    # pin, with the vbt and vbp wires on its left and the out wire on its right.
     variable channel 3.0
     variable clearance 0.8
     variable lane 1.0
@@ -107,11 +108,13 @@ proc top::draw {} {
     set coreX [+ $outX $clearance]
     set width [+ $coreX [lindex $coreBox 2]]
     set height [+ $rowY [max [lindex $coreBox 3] [lindex $biasBox 3]]]
+    set biasY [- $height [lindex $biasBox 3]]
+    set coreY [- $height [lindex $coreBox 3]]
 
     # supply bands: the highest vdd rail and the lowest vss rail, which the met4 straps cover
     foreach net {vdd vss} {
-        set bias($net) [moved $bias::pins $net 0 $rowY]
-        set core($net) [moved $core::pins $net $coreX $rowY]
+        set bias($net) [moved $bias::pins $net 0 $biasY]
+        set core($net) [moved $core::pins $net $coreX $coreY]
     }
     set vddBand [list [max [lindex $bias(vdd) 2] [lindex $core(vdd) 2]] \
         [max [lindex $bias(vdd) 4] [lindex $core(vdd) 4]]]
@@ -123,10 +126,10 @@ proc top::draw {} {
     set dividerTop [+ $dividerY $dividerHeight]
 
     foreach name {vbp vbt} {
-        set biasPin($name) [moved $bias::pins $name 0 $rowY]
+        set biasPin($name) [moved $bias::pins $name 0 $biasY]
     }
     foreach name {vbp vbt out inn inp trim5 trim4 trim3 trim2 trim1 trim0} {
-        set corePin($name) [moved $core::pins $name $coreX $rowY]
+        set corePin($name) [moved $core::pins $name $coreX $coreY]
     }
 
     # The wiring below assumes the blocks' pins on the edges that face it.
@@ -138,7 +141,7 @@ proc top::draw {} {
         require {abs([lindex $corePin($name) 1] - $coreX) < 0.001} "core pin $name is not on the core's left edge"
     }
     foreach name {vbt inn inp trim5 trim4 trim3 trim2 trim1 trim0} {
-        require {abs([lindex $corePin($name) 2] - $rowY) < 0.001} "core pin $name is not on the core's bottom edge"
+        require {abs([lindex $corePin($name) 2] - $coreY) < 0.001} "core pin $name is not on the core's bottom edge"
     }
     require {$dividerTop + $clearance <= [lindex $corePin(vbp) 2]} "the core's vbp pin is lower than the divider's top"
     require {$dividerTop + $clearance <= min([lindex $bias(vdd) 2], [lindex $core(vdd) 2])} \
@@ -155,8 +158,8 @@ proc top::draw {} {
     delete
     select clear
     box values 0um 0um 0um 0um
-    getcell wurtrim_bias child 0 0 parent 0um [grid $rowY]um
-    getcell wurtrim_core child 0 0 parent [grid $coreX]um [grid $rowY]um
+    getcell wurtrim_bias child 0 0 parent 0um [grid $biasY]um
+    getcell wurtrim_core child 0 0 parent [grid $coreX]um [grid $coreY]um
 
     # turned clockwise, the divider's origin is its upper left corner
     getcell wurtrim_divider 90 child 0 0 parent [grid $dividerX]um [grid $dividerTop]um
@@ -171,12 +174,20 @@ proc top::draw {} {
     # the bottom rails rather than along the bottom edge, so that no strap runs beside fb's track.
     set stackX [/ [+ $vbpX [lindex [centre $dividerFb] 0]] 2.0]
     foreach {net band} [list vdd $vddBand vss $vssBand] {
-        lassign $bias($net) layer x1 biasLow x2 biasHigh
         lassign $core($net) layer x1 coreLow x2 coreHigh
-        rect metal1 [- $biasWidth 1.0] $biasLow $biasWidth $biasHigh
-        rect metal1 $biasWidth [min $biasLow $coreLow] $coreX [max $biasHigh $coreHigh]
+        rect metal1 [- $biasWidth 1.0] $coreLow $coreX $coreHigh
         rect metal1 $coreX $coreLow [+ $coreX 1.0] $coreHigh
         supply $stackX [/ [+ {*}$band] 2.0]
+    }
+
+    # A bias block lower than the core has its vss rail above the band: a rail under it at the
+    # band's height, and a riser up its left edge onto its own rail.
+    lassign $bias(vss) layer x1 biasLow x2 biasHigh
+    lassign $core(vss) layer x1 coreLow x2 coreHigh
+    require {abs([lindex $bias(vdd) 4] - [lindex $core(vdd) 4]) < 0.001} "the vdd rails are not level"
+    if {$biasLow > $coreLow} {
+        rect metal1 0 $coreLow $biasWidth $coreHigh
+        rect metal1 0 $coreLow 2.0 $biasHigh
     }
     lassign $dividerVss layer x1 y1 x2 y2
     rect metal1 $x1 [lindex $vssBand 0] $x2 [+ $y1 1.0]
