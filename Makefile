@@ -90,8 +90,8 @@ layout-png: layout
 	$(PYTHON) layout/render.py --gds build/layout/wurtrim_core.gds --out doc/wurtrim_core_layout.png
 	$(PYTHON) layout/render.py --gds build/layout/wurtrim.gds --out doc/wurtrim_layout.png
 
-# the model's example runs on the compiled model, so the tests build it first
-test: model
+# the model's example runs on the compiled model and a test reads the LEF, so the tests build both first
+test: model lef
 	$(PYTHON) -m pytest -q tests
 
 # every configuration in signoff/, the drawn blocks' own first; CI runs this target. A configuration

@@ -69,6 +69,41 @@ def lef_pins(text):
     return float(size[1]), float(size[2]), found
 
 
+def lef_obstructions(text):
+    """{layer: [(x1, y1, x2, y2), ...]} of the macro's OBS section; a LEF without one is refused."""
+    section = re.search(r"^\s*OBS\s*$(.*?)^\s*END\s*$", text, re.M | re.S)
+    if not section:
+        raise ValueError("the LEF has no OBS section")
+    found, layer = {}, None
+    for line in section[1].splitlines():
+        words = line.replace(";", " ").split()
+        if words[:1] == ["LAYER"]:
+            layer = words[1]
+        elif words[:1] == ["RECT"]:
+            if layer is None or len(words) != 5:
+                raise ValueError(f"an obstruction rectangle does not read: {line.strip()}")
+            found.setdefault(layer, []).append(tuple(float(word) for word in words[1:]))
+    return found
+
+
+def uncovered(width, height, boxes):
+    """The area of the width x height outline that no box covers, on the grid of the boxes' own edges."""
+    xs = sorted({0.0, width, *(min(max(value, 0.0), width) for box in boxes for value in (box[0], box[2]))})
+    ys = sorted({0.0, height, *(min(max(value, 0.0), height) for box in boxes for value in (box[1], box[3]))})
+    area = 0.0
+    for left, right in zip(xs, xs[1:]):
+        middle_x = (left + right) / 2
+        spans = sorted((box[1], box[3]) for box in boxes if box[0] <= middle_x <= box[2])
+        covered, reach = 0.0, 0.0
+        for low, high in spans:
+            low, high = max(low, reach), min(high, height)
+            if high > low:
+                covered += high - low
+                reach = high
+        area += (right - left) * (height - covered)
+    return area
+
+
 def edge_of(width, height, x1, y1, x2, y2, within=0.01):
     """The edges of a width x height cell that a rectangle, in the cell's own coordinates, lies within reach of."""
     edges = [name for name, distance in (("left", x1), ("right", width - x2), ("bottom", y1), ("top", height - y2))
