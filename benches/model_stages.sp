@@ -128,6 +128,6 @@ print switched_tail
 
 * held nets at the operating point, for the admittances
 ac dec 20 100k 1g
-wrdata stages_ac.txt i(v.xa_inp.vinp) i(v.xa_inp.vinn) i(v.xa_inp.vtail) i(v.xa_inp.vn1) i(v.xa_inp.vn2) i(v.xa_inp.vnz) i(v.xa_inp.vout) i(v.xa_inp.vvbp) i(v.xa_inp.vvcn) i(v.xa_inp.vcas) i(v.xa_inn.vinp) i(v.xa_inn.vinn) i(v.xa_inn.vtail) i(v.xa_inn.vn1) i(v.xa_inn.vn2) i(v.xa_inn.vnz) i(v.xa_inn.vout) i(v.xa_inn.vvbp) i(v.xa_inn.vvcn) i(v.xa_inn.vcas) i(v.xa_tail.vinp) i(v.xa_tail.vinn) i(v.xa_tail.vtail) i(v.xa_tail.vn1) i(v.xa_tail.vn2) i(v.xa_tail.vnz) i(v.xa_tail.vout) i(v.xa_tail.vvbp) i(v.xa_tail.vvcn) i(v.xa_tail.vcas) i(v.xa_n1.vinp) i(v.xa_n1.vinn) i(v.xa_n1.vtail) i(v.xa_n1.vn1) i(v.xa_n1.vn2) i(v.xa_n1.vnz) i(v.xa_n1.vout) i(v.xa_n1.vvbp) i(v.xa_n1.vvcn) i(v.xa_n1.vcas) i(v.xa_n2.vinp) i(v.xa_n2.vinn) i(v.xa_n2.vtail) i(v.xa_n2.vn1) i(v.xa_n2.vn2) i(v.xa_n2.vnz) i(v.xa_n2.vout) i(v.xa_n2.vvbp) i(v.xa_n2.vvcn) i(v.xa_n2.vcas) i(v.xa_nz.vinp) i(v.xa_nz.vinn) i(v.xa_nz.vtail) i(v.xa_nz.vn1) i(v.xa_nz.vn2) i(v.xa_nz.vnz) i(v.xa_nz.vout) i(v.xa_nz.vvbp) i(v.xa_nz.vvcn) i(v.xa_nz.vcas) i(v.xa_out.vinp) i(v.xa_out.vinn) i(v.xa_out.vtail) i(v.xa_out.vn1) i(v.xa_out.vn2) i(v.xa_out.vnz) i(v.xa_out.vout) i(v.xa_out.vvbp) i(v.xa_out.vvcn) i(v.xa_out.vcas) i(v.xa_vbp.vinp) i(v.xa_vbp.vinn) i(v.xa_vbp.vtail) i(v.xa_vbp.vn1) i(v.xa_vbp.vn2) i(v.xa_vbp.vnz) i(v.xa_vbp.vout) i(v.xa_vbp.vvbp) i(v.xa_vbp.vvcn) i(v.xa_vbp.vcas) i(v.xa_vcn.vinp) i(v.xa_vcn.vinn) i(v.xa_vcn.vtail) i(v.xa_vcn.vn1) i(v.xa_vcn.vn2) i(v.xa_vcn.vnz) i(v.xa_vcn.vout) i(v.xa_vcn.vvbp) i(v.xa_vcn.vvcn) i(v.xa_vcn.vcas) i(v.xa_cas.vinp) i(v.xa_cas.vinn) i(v.xa_cas.vtail) i(v.xa_cas.vn1) i(v.xa_cas.vn2) i(v.xa_cas.vnz) i(v.xa_cas.vout) i(v.xa_cas.vvbp) i(v.xa_cas.vvcn) i(v.xa_cas.vcas) i(v.xw_inp.vtail) i(v.xw_inn.vtail)
+wrdata stages_ac.txt i(v.xa_inp.vinp) i(v.xa_inp.vinn) i(v.xa_inp.vtail) i(v.xa_inp.vn1) i(v.xa_inp.vn2) i(v.xa_inp.vnz) i(v.xa_inp.vout) i(v.xa_inp.vvbp) i(v.xa_inp.vvcn) i(v.xa_inp.vcas) i(v.xa_inn.vinp) i(v.xa_inn.vinn) i(v.xa_inn.vtail) i(v.xa_inn.vn1) i(v.xa_inn.vn2) i(v.xa_inn.vnz) i(v.xa_inn.vout) i(v.xa_inn.vvbp) i(v.xa_inn.vvcn) i(v.xa_inn.vcas) i(v.xa_tail.vinp) i(v.xa_tail.vinn) i(v.xa_tail.vtail) i(v.xa_tail.vn1) i(v.xa_tail.vn2) i(v.xa_tail.vnz) i(v.xa_tail.vout) i(v.xa_tail.vvbp) i(v.xa_tail.vvcn) i(v.xa_tail.vcas) i(v.xa_n1.vinp) i(v.xa_n1.vinn) i(v.xa_n1.vtail) i(v.xa_n1.vn1) i(v.xa_n1.vn2) i(v.xa_n1.vnz) i(v.xa_n1.vout) i(v.xa_n1.vvbp) i(v.xa_n1.vvcn) i(v.xa_n1.vcas) i(v.xa_n2.vinp) i(v.xa_n2.vinn) i(v.xa_n2.vtail) i(v.xa_n2.vn1) i(v.xa_n2.vn2) i(v.xa_n2.vnz) i(v.xa_n2.vout) i(v.xa_n2.vvbp) i(v.xa_n2.vvcn) i(v.xa_n2.vcas) i(v.xa_nz.vinp) i(v.xa_nz.vinn) i(v.xa_nz.vtail) i(v.xa_nz.vn1) i(v.xa_nz.vn2) i(v.xa_nz.vnz) i(v.xa_nz.vout) i(v.xa_nz.vvbp) i(v.xa_nz.vvcn) i(v.xa_nz.vcas) i(v.xa_out.vinp) i(v.xa_out.vinn) i(v.xa_out.vtail) i(v.xa_out.vn1) i(v.xa_out.vn2) i(v.xa_out.vnz) i(v.xa_out.vout) i(v.xa_out.vvbp) i(v.xa_out.vvcn) i(v.xa_out.vcas) i(v.xa_vbp.vinp) i(v.xa_vbp.vinn) i(v.xa_vbp.vtail) i(v.xa_vbp.vn1) i(v.xa_vbp.vn2) i(v.xa_vbp.vnz) i(v.xa_vbp.vout) i(v.xa_vbp.vvbp) i(v.xa_vbp.vvcn) i(v.xa_vbp.vcas) i(v.xa_vcn.vinp) i(v.xa_vcn.vinn) i(v.xa_vcn.vtail) i(v.xa_vcn.vn1) i(v.xa_vcn.vn2) i(v.xa_vcn.vnz) i(v.xa_vcn.vout) i(v.xa_vcn.vvbp) i(v.xa_vcn.vvcn) i(v.xa_vcn.vcas) i(v.xa_cas.vinp) i(v.xa_cas.vinn) i(v.xa_cas.vtail) i(v.xa_cas.vn1) i(v.xa_cas.vn2) i(v.xa_cas.vnz) i(v.xa_cas.vout) i(v.xa_cas.vvbp) i(v.xa_cas.vvcn) i(v.xa_cas.vcas) i(v.xw_inp.vtail) i(v.xw_inn.vtail) i(v.xw_inp.vinp)
 .endc
 .end

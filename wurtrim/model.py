@@ -42,7 +42,7 @@ OPERATING_LINES = ["setplot op1", *(f"let op_{net} = {vector}" for net, vector i
 STAGE_FIELDS = (
     "vbp0", "vout0", "vcn0", "cas0",
     "is_pair", "vth_pair", "nu_pair", "eta_pair", "tau_pair",
-    "cgs_pair", "cgs_centre", "cgs_width", "cgd_pair", "cgb_pair", "c_inputs", "c_tail",
+    "cgs_pair", "cgs_centre", "cgs_width", "cgd_pair", "cgb_pair", "cgb_inversion", "cgb_share", "c_inputs", "c_tail",
     "i_tail", "gm_tail",
     "is_mirror", "vth_mirror", "nu_mirror", "ratio_mirror", "tau_mirror", "c_n1", "c_n1n2", "g_n2", "c_n2",
     "rz", "cc", "c_nz",

@@ -227,12 +227,15 @@ def triode_law(cas, current, op, law, i6_op, gds6):
     return {"n_stage": n, "lambda_stage": lam, "is_stage": scale}
 
 
-def gate_charge(switched, omega, op, vdd, p, switched_tail):
-    """The pair's gate-to-tail capacitance as a function of each device's inversion.
+def gate_charge(switched, omega, op, vdd, p, switched_tail, idle_gate):
+    """The pair's gate capacitances as functions of each device's inversion.
 
     The copy with the pair switched (inp 0.3 V high, tail held for AC only) gives the capacitance of an idle
     device and of one that carries the whole tail current; with the operating point's, which is kept exact, they
-    set cgs = cgs_pair sigmoid((x - cgs_centre) / cgs_width), x being the inversion in the pair's law.
+    set cgs = cgs_pair sigmoid((x - cgs_centre) / cgs_width), x being the inversion in the pair's law. The idle
+    device's whole gate capacitance (idle_gate) then sets its gate-to-well part: the well takes over the gate's
+    charge as the channel empties, so cgb = cgb_pair + cgb_inversion (cgb_share - sigmoid), which keeps the
+    operating point's value and passes through the idle device's.
     """
     def inversion(vsg, tail):
         return (vsg + p["eta_pair"] * (tail - vdd) - p["vth_pair"]) / (2 * p["nu_pair"])
@@ -241,13 +244,25 @@ def gate_charge(switched, omega, op, vdd, p, switched_tail):
     idle, carrying = (-current for current in switched)
     x_op = inversion(op["tail"] - op["inp"], op["tail"])
     # the carrying device's drain current lags its gate as at the operating point
-    others = [(inversion(switched_tail - (op["inp"] + SWITCH), switched_tail), -idle.imag / omega),
+    x_idle = inversion(switched_tail - (op["inp"] + SWITCH), switched_tail)
+    cgs_idle = -idle.imag / omega
+    others = [(x_idle, cgs_idle),
               (inversion(switched_tail - op["inn"], switched_tail),
                -carrying.real * p["tau_pair"] - carrying.imag / omega)]
     top, centre, width = saturating((x_op, p["cgs_pair"]), others)
     # the charge also follows the body, which adds eta times the capacitance at the tail
     tail = p["c_tail"] - 2 * p["eta_pair"] * p["cgs_pair"]
-    return {"cgs_pair": top, "cgs_centre": centre, "cgs_width": width, "c_tail": positive("c_tail", tail)}
+
+    # Gate to well: the rest of the idle gate's capacitance once its tail, drain and the other input are taken.
+    # It moves along the sigmoid from the operating point's cgb_pair, by cgb_inversion for the whole sigmoid,
+    # through the idle device's value; cgb_share is the operating point's place on the sigmoid.
+    cgb_idle = (-idle_gate).imag / omega - cgs_idle - p["cgd_pair"] - p["c_inputs"]
+    share_op, share_idle = (sigmoid((x - centre) / width) for x in (x_op, x_idle))
+    if not share_op > share_idle:
+        raise SimulationError(f"the pair's gate charge does not fall from its operating point to off "
+                              f"({share_op:.4g} against {share_idle:.4g})")
+    return {"cgs_pair": top, "cgs_centre": centre, "cgs_width": width, "c_tail": positive("c_tail", tail),
+            "cgb_inversion": (cgb_idle - p["cgb_pair"]) / (share_op - share_idle), "cgb_share": share_op}
 
 
 def extract(folder, op, vdd, crossover, switched_tail):
@@ -260,7 +275,8 @@ def extract(folder, op, vdd, crossover, switched_tail):
     p.update(laws(measure.read_wrdata(folder / "stages_sweep.txt"), op, vdd, p, slopes))
     try:
         switched = [complex(data[f"i(v.xw_{gate}.vtail)"][reading.index]) for gate in ("inp", "inn")]
+        idle_gate = complex(data["i(v.xw_inp.vinp)"][reading.index])
     except KeyError as error:
         raise SimulationError(f"the stage reading lacks the vector {error}") from None
-    p.update(gate_charge(switched, reading.omega, op, vdd, p, switched_tail))
+    p.update(gate_charge(switched, reading.omega, op, vdd, p, switched_tail, idle_gate))
     return p
