@@ -41,7 +41,7 @@ namespace eval ota {
 
         rz_width           1.41
         rz_length          8.0
-        cc_side            23.5
+        cc_side            24.25
     }
 
     # Floorplan in um, origin at the lower left corner of the cell

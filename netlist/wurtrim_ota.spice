@@ -47,8 +47,9 @@ XM11 rep vcn vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.5 nf=1 ad=0.3045 as=0.30
 XM13 n1 vcn n2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.160 as=1.160 pd=8.58 ps=8.58
 
 * Miller compensation
-* 1.1 pF sets the crossover with gm1, now that the divider's Cf takes out the feedback pole
-XCc nz out sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5
+* 1.2 pF sets the crossover with gm1, now that the divider's Cf takes out the feedback pole; 1.1 pF
+* settled faster, but the model then missed the transistors' step by up to 19 %
+XCc nz out sky130_fd_pr__cap_mim_m3_1 w=24.25 l=24.25
 * about 2.1 kOhm at tt with its heads; lower than the phase margin alone asks, for 11 dB of gain margin
 * and a faster tail at ss_cold
 XRz n2 nz vss sky130_fd_pr__res_high_po w=1.41 l=8
