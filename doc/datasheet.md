@@ -209,7 +209,7 @@ readings at the ends of supply and temperature.
 ## Trim procedure for the tester
 
 1. Power the IP and let the supply settle; the bias starts within the supply ramp at every corner
-   (run W, `powerup`).
+   (`powerup` in run W).
 2. Hold vin at 0.325 V (the middle of the input range) from a source of 1 kOhm or less, at 27 C and
    1.8 V, with the trim pins at code 0 (all low).
 3. Read the offset as Vout/2 - Vin. The reading includes the divider's ratio error, which the trim
@@ -219,11 +219,27 @@ readings at the ends of supply and temperature.
    lowers the output; a negative one takes sign 1.
 5. Search the magnitude from its MSB, one reading a bit: set the bit, read, and keep it if the
    reading has the same sign as the first one (the correction has not yet gone past zero).
-6. Of the six codes read, blow the fuses for the one with the smallest |reading|.
+6. Of the six codes read, take the one with the smallest |reading|.
+7. With that code, read vout at vin = 0.2 V and at 0.45 V. The gain is the change of vout over
+   0.25 V, and the feedback ratio its inverse.
+8. Judge the part (below). A rejected part gets no fuses.
+9. Blow the fuses for the code, power the part again, and read the offset at 0.325 V once more with
+   the fused code. It must equal the reading of step 6 to within the tester's resolution and pass the
+   same screen; otherwise the fuses did not take and the part is rejected.
 
-That is six readings in all. `python3 -m wurtrim.trim --netlist FILE` runs the same procedure in
-simulation on any netlist that defines the three blocks (`make trim`), and the trim row of run W runs
-it on every mismatch sample before reading the offset at the ends of supply and temperature.
+That is eight readings before the fuses and one after. `python3 -m wurtrim.trim --netlist FILE`
+(`make trim`) runs steps 2 to 8 in simulation on any netlist that defines the three blocks, writes
+the code, the readings and the verdict to its result file, and exits with status 3 on a reject (1 on
+an error). The trim row of run W runs it on every mismatch sample before reading the offset at the
+ends of supply and temperature.
+
+**Screen.** A part is rejected for any of these, each with its reason in the result file:
+
+| Reject | Limit | Why |
+|---|---|---|
+| The trimmed reading | above 1.0 mV less 5 % of the correction (0.8 mV for a 4 mV correction) | after trim the offset must stay within the specification's 1.5 mV at every supply and temperature; 0.5 mV is kept for the amplifier's own drift, the supply and the change of gain, and 5 % of the correction for the DAC's drift over temperature (at most 4.6 % over 300 samples, run S) |
+| The code | magnitude 31 of either sign | a full-scale code means the offset may lie beyond the trim range |
+| The feedback ratio | more than 0.6 % from 0.5 | half the divider's ratio tolerance (1.2 % of Rtop / Rbottom at 3 sigma), so an open, shorted or mismatched divider is caught |
 
 **Resolution of the reading.** One LSB is 0.563 to 0.659 mV at the input (run W), 1.1 to 1.3 mV at
 vout. The search is exact only if each reading resolves the offset to well under half an LSB, so the
