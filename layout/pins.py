@@ -52,15 +52,7 @@ def lef_pins(text):
         name, body = match[1], match[2]
         direction = re.search(r"^\s*DIRECTION\s+(\w+)\s*;", body, re.M)
         use = re.search(r"^\s*USE\s+(\w+)\s*;", body, re.M)
-        shapes, layer = [], None
-        for line in body.splitlines():
-            words = line.replace(";", " ").split()
-            if words[:1] == ["LAYER"]:
-                layer = words[1]
-            elif words[:1] == ["RECT"]:
-                if layer is None or len(words) != 5:
-                    raise ValueError(f"pin {name} has a rectangle that does not read: {line.strip()}")
-                shapes.append((layer, *(float(word) for word in words[1:])))
+        shapes = rectangles(body, f"pin {name}")
         if not shapes:
             raise ValueError(f"pin {name} has no rectangle")
         found[name] = (direction[1].lower() if direction else "", use[1].lower() if use else "", shapes)
@@ -74,16 +66,24 @@ def lef_obstructions(text):
     section = re.search(r"^\s*OBS\s*$(.*?)^\s*END\s*$", text, re.M | re.S)
     if not section:
         raise ValueError("the LEF has no OBS section")
-    found, layer = {}, None
-    for line in section[1].splitlines():
+    found = {}
+    for layer, *box in rectangles(section[1], "an obstruction"):
+        found.setdefault(layer, []).append(tuple(box))
+    return found
+
+
+def rectangles(body, owner):
+    """[(layer, x1, y1, x2, y2), ...] of the LAYER and RECT lines of a LEF section; owner names it in an error."""
+    shapes, layer = [], None
+    for line in body.splitlines():
         words = line.replace(";", " ").split()
         if words[:1] == ["LAYER"]:
             layer = words[1]
         elif words[:1] == ["RECT"]:
             if layer is None or len(words) != 5:
-                raise ValueError(f"an obstruction rectangle does not read: {line.strip()}")
-            found.setdefault(layer, []).append(tuple(float(word) for word in words[1:]))
-    return found
+                raise ValueError(f"{owner} has a rectangle that does not read: {line.strip()}")
+            shapes.append((layer, *(float(word) for word in words[1:])))
+    return shapes
 
 
 def uncovered(width, height, boxes):
