@@ -197,3 +197,39 @@ def test_gate_capacitance_law_keeps_the_operating_point_when_no_sigmoid_fits():
 def test_gate_capacitance_that_falls_with_inversion_fails():
     with pytest.raises(SimulationError, match="do not rise"):
         stages.saturating((0.0, 300e-15), [(-2.0, 500e-15), (1.0, 100e-15)])
+
+
+def test_gate_to_well_line_through_the_operating_point_and_the_idle_gate():
+    # a known sigmoid for cgs and a gate-to-well line along it: cgb = 300 fF at the operating point and
+    # 400 fF at the idle device, which sit at known places on the sigmoid
+    p = {"eta_pair": 0.0, "vth_pair": 0.3, "nu_pair": 0.05, "tau_pair": 0.0, "cgs_pair": None, "c_tail": 1e-12,
+         "cgd_pair": 16e-15, "c_inputs": 8e-15, "cgb_pair": 300e-15}
+    top, centre, width = 1.6e-12, 1.6, 1.0
+    op = {"tail": 1.0, "inp": 0.325, "inn": 0.325}
+    switched_tail, vdd, omega = 1.2, 1.8, 2 * math.pi * 20e6
+
+    def x_of(vsg):
+        return (vsg - p["vth_pair"]) / (2 * p["nu_pair"])
+
+    def cgs(x):
+        return top / (1 + math.exp(-(x - centre) / width))
+
+    x_op, x_idle, x_carry = x_of(1.0 - 0.325), x_of(1.2 - 0.625), x_of(1.2 - 0.325)
+    p["cgs_pair"] = cgs(x_op)
+    # the holds' currents as the bench reads them: +j w C from a gate into the tail's hold, -j w C from the
+    # idle gate's own source
+    switched = [1j * omega * cgs(x_idle), 1j * omega * cgs(x_carry)]
+    share_op, share_idle = (1 / (1 + math.exp(-(x - centre) / width)) for x in (x_op, x_idle))
+    cgb_idle = 400e-15
+    idle_gate = -(1j * omega * (cgs(x_idle) + cgb_idle + p["cgd_pair"] + p["c_inputs"]))
+    found = stages.gate_charge(switched, omega, op, vdd, p, switched_tail, idle_gate)
+    assert (found["cgs_pair"], found["cgs_centre"], found["cgs_width"]) == pytest.approx((top, centre, width), rel=1e-3)
+    assert found["cgb_share"] == pytest.approx(share_op, rel=1e-3)
+    assert found["cgb_inversion"] == pytest.approx(100e-15 / (share_op - share_idle), rel=1e-3)
+    # the line keeps the operating point's value and passes through the idle gate's
+    for share, value in ((share_op, 300e-15), (share_idle, 400e-15)):
+        assert p["cgb_pair"] + found["cgb_inversion"] * (found["cgb_share"] - share) == pytest.approx(value, rel=1e-3)
+    # an operating point below the idle device's inversion is refused
+    low = op | {"tail": 0.8}
+    with pytest.raises(SimulationError, match="does not fall"):
+        stages.gate_charge(switched, omega, low, vdd, p | {"cgs_pair": cgs(x_of(0.8 - 0.325))}, switched_tail, idle_gate)
