@@ -10,8 +10,10 @@ the real loads; that reading added R17 to R21 and found no blocking fault. R22 i
 against the transistors. A review of the finished design (commit 32fa186) measured the rest: R23 to
 R30 are its findings, and R31 the case that the decoupling of the bias nets was tried for. R32 to R36
 are the cases met while the bias block, the divider and the top level were drawn (commit a5729cb);
-they were found by simulation and by reading the kit's models, not by a separate review. The table
-keeps each case, how bad it is, what was done, and the test or run that covers it.
+they were found by simulation and by reading the kit's models, not by a separate review. A review of
+the signed-off IP (commit 60a982d) ran it off its nominal point, where a production part lives: R37 to
+R44 are its findings G1 to G8. The table keeps each case, how bad it is, what was done, and the test or
+run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -63,7 +65,7 @@ keeps each case, how bad it is, what was done, and the test or run that covers i
        corner from the transistors' admittances (``doc/model.md``).
      - The ``model`` bench in ``signoff run`` runs ``stability`` with the model in place of the core
        and prints both margins: the model's is 0.1 to 1.9 degrees above the transistors' at every
-       corner on the extracted core (commit b53bd39).
+       corner on the extracted core (the state that landed in commit dfad63b).
    * - R7
      - A trimmed offset of -0.2 mV, or a model 8 % fast, meets a lone max only by its sign.
      - medium
@@ -177,7 +179,7 @@ keeps each case, how bad it is, what was done, and the test or run that covers i
      - medium
      - The model is the core drawn as it is built, with every value read from its nets' admittances
        and its stages' DC sweeps at the operating point (``doc/model.md``, attempts 5 to 8 in
-       ``doc/notes/model_settling.md``); 8.6 % at worst (ff_hot, rising), commit b53bd39.
+       ``doc/notes/model_settling.md``); 8.6 % at worst (ff_hot, rising), on the state that landed in commit dfad63b.
      - ``model_settling`` at every corner in ``signoff run`` (the ``model`` bench);
        ``tests/test_model_stages.py``; ``make model-example`` on the committed cards.
    * - R23
@@ -185,7 +187,8 @@ keeps each case, how bad it is, what was done, and the test or run that covers i
        resistors, while the bias gives 6.9 uA at ss_cold and 14.0 uA at ff_hot and the divider moves
        with the resistor corner: the row read a loop that never occurs.
      - medium
-     - ``benches/core_loop.sp`` feeds the core from the bias block's schematic and the divider's.
+     - The core's configuration lists the drawn bias block and divider beside the drawn core, and its
+       row runs the stability bench on the three extractions.
      - ``core_phase_margin`` in ``signoff run signoff/wurtrim_core.toml``.
    * - R24
      - The power-up bench passed any final bias current above 1 uA, so a high-current third state of
@@ -292,3 +295,70 @@ keeps each case, how bad it is, what was done, and the test or run that covers i
        and use set on its port.
      - ``lef`` in ``signoff run signoff/wurtrim_top.toml``; ``tests/test_pins.py`` for the pin table
        that the datasheet prints from it.
+   * - R37 (G1)
+     - Settling held only at trim code 0. At ss_cold the DAC's full scale into n2 takes 5.8 uA of the
+       33 uA that slews Cc and shifts the pair off its balance: 77.7 ns against 66.8 ns, 2.3 ns from the
+       80 ns row.
+     - high
+     - The loop retuned with the divider's lead Cf, a lower Rz and vbp held by the core's own diode,
+       so that both full-scale codes settle like code 0; adding the DAC's current to the tail was tried
+       and not kept, since it costs 11 % of the trim range (``doc/notes/trim_code_settling.md``).
+     - The project's row ``settle_trim_full_scale`` (``benches/settling_trim.sp``, both signs at
+       magnitude 31, input moved by each code's offset) at every corner in ``signoff run``.
+   * - R38 (G2)
+     - Overload recovery: after the input is held at 0.9 V, the output took 165 ns at ss_cold to come
+       back within 0.5 mV, with vbp kicked 34 mV and creeping back for 150 ns.
+     - medium
+     - vbp is now the core's own 40 uA diode, and a clamp XM13 keeps n2 off vss during the overload; a
+       stiffer vcn did not help. The row is still missed after those three attempts, because Cc was
+       raised for the model's row (``doc/notes/overload_recovery.md``); it stands in
+       ``signoff/pending`` with its best figure.
+     - The project's row ``overload_recovery`` (``benches/overload.sp``) at every corner in
+       ``signoff run``.
+   * - R39 (G3)
+     - The bias block's Vsg/R loop (XMA, XMB, XRC) had no compensation and no bench: 47.5 deg at
+       ff_hot.
+     - medium
+     - 0.1 pF MIM from dc to vdd makes dc's pole dominant (``doc/notes/bias_loop.md``); a metal1 link
+       RLINK gives Tian's probe a place to cut the loop in the extracted block.
+     - The project's row ``bias_loop_phase_margin`` (``benches/bias_loop.sp``) at every corner in
+       ``signoff run signoff/wurtrim_bias.toml``; ``powerup`` at every corner in both runs.
+   * - R40 (G4)
+     - The gain margin was never printed: 8.4 dB at ff_hot with 0.9 V out. More current in the output
+       stage hardly moved it (0.3 dB for 150 uA).
+     - low
+     - The stability bench prints ``gain_margin_db``; the divider's lead Cf and Rz at 8 um give about
+       11 dB (``doc/notes/loop_margins.md``).
+     - The project's row ``gain_margin`` at every corner in ``signoff run``; the bench's test on three
+       equal poles (``tests/test_margin_benches.py``).
+   * - R41 (G5)
+     - The output stage's current passed single via cuts, 116 % of the kit's limit at ff_hot.
+     - high
+     - Via arrays of six cuts on the output, cascode and supply paths, sized against the kit's limits
+       derated to 105 C, and via stacks of 16 or more cuts on the top level's supply.
+     - The tables in ``doc/notes/layout_currents.md`` and ``doc/notes/top_level_drawing.md`` (each
+       strap's current at ff_hot, cuts and limit); DRC and LVS of every block.
+   * - R42 (G6)
+     - The LEF obstructed only each layer's own shapes, leaving met4 and met5 open over Cc and the bias
+       and divider, where a minimum met5 wire moved the settled output by 13 mV.
+     - high
+     - Obstructions on met1 to met5 over the whole outline, pins excepted, and met4 vdd and vss straps
+       across the cell for the chip's grid; the datasheet states the keep-out.
+     - ``lef`` in ``signoff run signoff/wurtrim_top.toml``; ``tests/test_pins.py`` holds the written
+       LEF to full cover on every metal.
+   * - R43 (G7)
+     - ``make test`` failed after ``make`` on a fresh clone (no compiled model), and the tester never
+       rejected a part: 25 mV of offset and an open divider leg both exited 0.
+     - high
+     - ``make test`` builds the model and the LEF first; the tester gives a verdict and exits 3 on a
+       reject: a trimmed reading beyond what the drift leaves of 1.5 mV, a full-scale code, a feedback
+       ratio off 0.5 by more than 0.6 %. The bias-resistor fault is also held to ``model_settling``.
+     - ``tests/test_trim_search.py`` and ``tests/test_trim_netlist.py`` (each reject and a pass); the
+       faults check of ``signoff run``; CI's ``make test`` on a fresh clone.
+   * - R44 (G8)
+     - More tail current does not shorten the slow trim code, since the DAC's full scale is a fixed
+       share of the tail.
+     - medium
+     - The lever taken was the loop's speed and a stiff vbp, not the tail (R37).
+     - As R37.
+

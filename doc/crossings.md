@@ -92,7 +92,7 @@ and the largest supply current at ff, 105 C and 1.62 V (0.654 mA). The undershoo
 grows with the crossover frequency and the cascode gate's kick, to 28 mV at ff, 105 C and 1.62 V, and
 it is inside the settling time.
 
-At commit 812073f, with the bias block and the divider as schematics, the same crossings gave 61.8
+On the state that landed in commit dfad63b, with the bias block and the divider as schematics, the same crossings gave 61.8
 degrees at ff, 105 C and 1.62 V, settling of at most 65.9 ns (ss_cold_1v62) and 0.651 mA.
 
 At commit e39ba5a, before the cascode bias and the mirror were redrawn, the same crossings gave the

@@ -95,7 +95,7 @@ the bias block and the divider each extracted):
 The row `model_settling` (15 % at most) is met at every corner. The worst edge, ff_hot rising, is also
 the most fragile: there the transistors overshoot by 0.33 mV (the settling bench in the same run),
 0.17 mV inside the 0.5 mV band, and a model that overshoots a little more settles several ns later.
-The phase margins agree within 1.9 degrees. The DC loop gains agreed within 0.1 dB at commit b53bd39
+The phase margins agree within 1.9 degrees. The DC loop gains agreed within 0.1 dB on the state that landed in commit dfad63b
 (65.87 and 65.82 dB at tt), with the bias block and the divider as schematics.
 
 ## Using the model without signoff

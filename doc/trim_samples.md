@@ -26,7 +26,7 @@ stays within -0.78 mV and +0.85 mV, which holds the input range's bow and the di
 (which the trim cancels at 0.325 V only). The untrimmed spread uses at most 7 of the 31 magnitude
 steps, so the DAC has about four times the range that this mismatch needs.
 
-The same run at commit fe600c9, with the bias block and the divider as schematics, gave a worst
+The same run on the state that landed in commit dfad63b, with the bias block and the divider as schematics, gave a worst
 trimmed offset of 0.571 mV, a least range margin of 11.62 mV and an untrimmed spread of -4.56 mV to
 5.47 mV. Drawing the two blocks changed every device's instance name, so each sample draws a
 different mismatch and the spreads are not sample-by-sample comparable.

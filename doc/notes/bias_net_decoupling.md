@@ -133,7 +133,8 @@ Sweeps with ideal capacitors on the extracted core, settling rise and fall in ns
 
 ## Runs
 
-All figures are from commit 04b9779.
+All figures are from a state of the tree that landed in commit dfad63b, before vbp became the
+core's own diode (commit f7219ac); the note on overload recovery has what that diode changed.
 
 - As drawn, and the vbp capacitor: `signoff sim signoff/wurtrim.toml BENCH --corner CORNER` for the
   settling, stability, openloop and powerup benches, with `--at vdd=1.62` for the low supply. For the

@@ -39,12 +39,12 @@ point on the schematic and were not kept.
 
 The stack is a diode load on XM9's current and has no zero-current state of its own. At power-up,
 vcn comes within 2 % of its final value before the 10 us supply ramp ends at tt, ss_cold, ss_hot and
-ff_hot (a scratch transient on the schematic of commit dedfed1).
+ff_hot (a scratch transient on the schematic of the state that landed in commit dfad63b).
 
 ## Results
 
-Headroom (Vds - Vdsat) from `python3 gmid/size.py --tables build/gmid`, the script of commit dedfed1
-run on the netlists of commit 32fa186 (with `--netlist`) and of commit dedfed1:
+Headroom (Vds - Vdsat) from `python3 gmid/size.py --tables build/gmid`, the script of the state that landed in commit dfad63b,
+run on the netlists of commit 32fa186 (with `--netlist`) and of that state:
 
 | Corner | Output | XM6 before | XM6 after | XM8 before | XM8 after |
 |---|---|---|---|---|---|
@@ -64,7 +64,7 @@ from 31 to 73 mV, and the standard deviation of XM6's margin fell from 10 to 5 m
 
 Benches on the extracted core, `signoff sim signoff/wurtrim.toml BENCH --corner tt,ss_cold,ff_hot`
 and `--corner ff_hot --at vdd=1.62` for openloop, stability and settling, at commits 32fa186 (before)
-and dedfed1 (after):
+and the state of dfad63b (after):
 
 | Corner | Run | Gain at 0.4 V out | Lowest gain | Phase margin | Settling rise, fall | Undershoot |
 |---|---|---|---|---|---|---|
@@ -89,5 +89,5 @@ same scratch runs gave 4 to 6 mV, which puts most of it down to out coupling int
 while the output slews. A bypass capacitor on vcn would reduce it. We left it out because every corner settles well
 inside the 80 ns row, the slowest being ss_cold at 65.9 ns.
 
-`signoff run signoff/wurtrim_core.toml` at commit dedfed1 ends SIGNOFF PASS, with the core's loop
+`signoff run signoff/wurtrim_core.toml` on the state that landed in commit dfad63b ended SIGNOFF PASS, with the core's loop
 margin at 62.7 degrees or more (ff_cold).

@@ -2,7 +2,7 @@
 
 Both blocks were schematics until now, and their values were set early in the design. Before each was
 drawn we checked the values against the three things they set, using the operating points of `make
-size` and the whole runs at commit b53bd39. Both stay as they were.
+size` and the whole runs on the state that landed in commit dfad63b. Both stay as they were.
 
 ## Divider, 2 x 8 kOhm
 

@@ -39,11 +39,12 @@ up and the pole at n2 with it.
 The retune also sets the settling. A larger phase margin alone made ss_cold slower (Cf 0.2 pF with
 the old Rz and Cc: 70.9 ns against 66.8 ns), because the tail of the step becomes overdamped. With
 Rz 8 um and Cc 24 um it took 56.1 ns (code 0, same scratch runs), and the crossover at ss_cold stayed
-near 16 MHz. The drawn value of Cc is 23.5 um (1.1 pF), the middle of what these runs allow between
-the phase margin at ff_hot and the settling at ss_cold.
+near 16 MHz. Cc was first drawn at 23.5 um (1.1 pF), the middle of what these runs allow between the
+phase margin at ff_hot and the settling at ss_cold. The model's row then failed at ss_hot (19 %), and
+Cc is now 24.25 um (1.2 pF), which gives some of the settling back (`doc/notes/model_settling.md`).
 
 ## Result
 
-Cf is a 10 um x 10 um MIM in the divider, with its top plate on fb (commit 3fec8cd); Rz is 8 um and
-Cc 23.5 um (commit f7219ac). The figures of the rows on the drawn blocks are in the README and the
+Cf is a 10 um x 10 um MIM in the divider, with its top plate on fb (commit 3fec8cd); Rz is 8 um
+(commit f7219ac) and Cc 24.25 um (commit 3f89401). The figures of the rows on the drawn blocks are in the README and the
 datasheet.

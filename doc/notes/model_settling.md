@@ -72,7 +72,7 @@ transistors were already inside the band.
   with node capacitances read from AC admittances rather than from `.op`, comes within 5 to 21 % of
   the transistors. We took that route and drew the whole core as it is built.
 
-5. *The core drawn as it is built* (commit 6cd8ac8). The model has the core's own nets: the tail,
+5. *The core drawn as it is built* (an intermediate state, folded into commit dfad63b when the work landed). The model has the core's own nets: the tail,
    n1, n2, nz, the cascode node cas and the cascode gate vcn, with vbp as a port, so that the output's
    swing reaches the tail and XM7 through the bias reference as it does in the transistors. A new deck,
    `benches/model_stages.sp`, holds the closed loop's ten nets at their operating point with sources
@@ -81,13 +81,13 @@ transistors were already inside the band.
    copies (the pair's input, n1, n2 and cas) give the large-signal laws of the pair, the mirror, XM6
    and XM8 (EKV-style, is ln(1 + exp(x))^2, through the operating point's current and slope). Nothing
    is read from a step. The drain-current lags of the pair (0.5 to 0.7 ns), the mirror and XM6 are
-   first-order states. On the extracted core at commit 6cd8ac8, `signoff sim signoff/wurtrim.toml model`
+   first-order states. On the extracted core of that intermediate commit, `signoff sim signoff/wurtrim.toml model`
    at each corner: tt 1.7 % / 8.5 % (rising / falling), ss_cold 1.6 % / 1.4 %, ss_hot 0.5 % / 0.6 %,
    ff_cold 3.0 % / 2.5 %, ff_hot 31.5 % / 3.3 %. At ff_hot the transistors' rising step overshoots by
    0.42 mV, just inside the 0.5 mV band, and settles at 23.9 ns, while the model's overshoots by
    0.83 mV and leaves the band at 31.5 ns. The node waveforms agreed closely, except that the
    transistors' fb node rebounds by about 15 mV while the falling step slews and the model's does not.
-6. *The pair's gate charge follows its inversion* (commit b56ffe0). The rebound is the charge that an
+6. *The pair's gate charge follows its inversion* (an intermediate state, folded into commit dfad63b when the work landed). The rebound is the charge that an
    input device gives back as it turns off. A copy of the core with the pair switched (inp 0.3 V high,
    tail held for AC by 1 nF) gives the gate-to-tail capacitance of an idle device and of one carrying
    the whole tail current: at ff_hot 86 fF, 623 fF at the operating point and 899 fF. The model's
@@ -97,7 +97,7 @@ transistors were already inside the band.
    transistors' falling step undershoots by 19 mV and rings to -1.3 mV at 32 ns, the model's by 5.7 mV
    and -0.45 mV, which is inside the band: cas falls to 70 mV while the step slews, so XM6 leaves
    saturation, which the model's XM6 (a law on n2 times 1 + lambda cas) could not do.
-7. *XM6 into triode* (commit d60c755). XM6 and XM8 take the EKV reverse term, F(x_forward) -
+7. *XM6 into triode* (an intermediate state, folded into commit dfad63b when the work landed). XM6 and XM8 take the EKV reverse term, F(x_forward) -
    F(x_reverse) with x_reverse on n2 - n cas, and a sweep of cas with n2 at its operating point sets
    XM6's n (1.3 to 1.4). The first run of it failed at four corners: the model's loop came to rest at a
    false operating point (the output at -1.5 V or at vdd), where the reverse terms conduct backwards
@@ -107,14 +107,14 @@ transistors were already inside the band.
    when the model's offset misses the transistors' by more than 10 mV before the correction. tt
    1.4 % / 4.3 %, ss_cold 0.3 % / 4.7 %, ss_hot 2.3 % / 6.2 %, ff_cold 1.4 % / 5.4 %, ff_hot
    8.6 % / 1.8 %: met at every corner.
-8. *The first stage's output conductance in XM4* (commit 489e300). The loop-gain plot showed the
+8. *The first stage's output conductance in XM4* (an intermediate state, folded into commit dfad63b when the work landed). The loop-gain plot showed the
    model's DC loop gain 6 dB under the transistors'. Its output conductance g_n2 was a conductor from n2
    to n1, so the current it carried went back into the diode: the mirror then passed on none of the
    pair's signal and the first stage had half its gain (20 against 40 at tt, with the output held). XM4
    now carries g_n2 as its own output conductance. The DC loop gains agree within 0.1 dB, and the
    settling errors are those of the table below.
 
-**Result.** On the extracted core at commit b53bd39, `signoff sim signoff/wurtrim.toml model --corner C`
+**Result.** On the extracted core of the tree that landed as commit dfad63b, `signoff sim signoff/wurtrim.toml model --corner C`
 at each corner (the same bench in the whole run):
 
 | Corner | Rising: transistors, model, error | Falling: transistors, model, error | Phase margin at 0.2 / 0.45 V in, transistors and model |
@@ -129,3 +129,43 @@ The row is met at every corner with 6 % of room at its worst (ff_hot, rising). T
 most fragile: the transistors' overshoot of 0.42 mV lies 0.08 mV inside the band, so a model whose
 overshoot is 0.1 mV larger leaves the band about 5 ns later. The phase margins agree within 1.9
 degrees.
+
+## After the loop's retune
+
+The retune of commit f7219ac (the divider's lead Cf, Rz 2.1 kOhm, a smaller Cc, vbp held by the core's
+own diode; `doc/notes/loop_margins.md`) made the step faster and less damped, and the model of attempt 8
+missed again: 16.6 % at tt (rising) and 22.2 % at ss_hot (falling) in the whole run of commit c9e80f1,
+with Cc at 23.5 um. At tt the transistors overshoot by 0.59 mV, just outside the band, and the model by
+0.19 mV; at ss_hot the transistors' fall undershoots by 0.35 mV inside the band and arrives 7 ns sooner.
+The loop gains still agree (phase within 1 degree to 50 MHz), so the miss is in the response to the
+input and in the large signal.
+
+9. *Transcapacitance in place of lags* (commit 8742fbb). The transistors' transfer admittances (the pair,
+   the mirror, XM6) are gm - j w C with no droop of their real part up to 500 MHz, where the model's
+   first-order lags lost 9 % of the pair's gm by 100 MHz. Each device's current now carries its
+   transcapacitance, i - tau di/dt, with the same tau. The closed-loop gain from the input moved halfway
+   to the transistors' (0.49 dB under them at 50 MHz, from 0.76 dB). tt 14.9 %, ss_hot 25.0 % (falling).
+10. *The gate-to-well capacitance of a device that turns off* (commit 8742fbb). On the fall, XM1 turns off
+    and fb, which the divider's Cf now couples to the output, sees its gate. The switched copy of the
+    stage deck showed the idle gate at 496 fF against 387 fF in the model at tt: the well takes over the
+    channel's charge. The gate-to-well charge now follows the same sigmoid as cgs, through the idle
+    device's value, without moving the operating point's small-signal capacitances. tt 14.4 %, ss_hot
+    19.0 %.
+
+Neither closed the gap at Cc 23.5 um. The rest is in the off device's coupling to the falling tail
+(the fb spike reads -40 mV in the transistors, -48 mV in the model of attempt 8 and -55 mV with attempt
+10), which a two-terminal charge law on the gate can't reproduce. The circuit was then given a little
+more damping: Cc 24.25 um (1.2 pF), commit 3f89401. Scratch runs of the model bench on copies of the tree
+with Cc at 24, 24.25 and 25 um:
+
+| Cc | Worst model error | Settling at ss_cold, code 0 | Full-scale codes at ss_cold | Overload at ss_cold |
+|---|---|---|---|---|
+| 23.5 um | 19.0 % (ss_hot, falling) | 54.5 ns | 62.2 ns | 96.1 ns |
+| 24 um | 23.9 % (tt, falling), and ff_cold did not converge | 59.4 ns | 66.8 ns | 97.2 ns |
+| 24.25 um | 11.6 % (ss_hot, falling) | 61.7 ns | 69.1 ns | 106.3 ns |
+| 25 um | 9.6 % (tt, falling) | 68.5 ns | not run | not run |
+
+The model's error jumps between neighbouring values because each corner's transistor step sits near a
+band edge, so the row is met with 3.4 % of room and stays fragile. The cost is recorded where it falls:
+the full-scale codes settle within the 70 ns aimed for at 69.1 ns, and the overload recovery misses its
+100 ns (`doc/notes/overload_recovery.md`). The figures of the row on the drawn blocks are in the README.

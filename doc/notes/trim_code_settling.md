@@ -53,6 +53,7 @@ the overload recovery (`doc/notes/overload_recovery.md`).
 
 ## Result
 
-The circuit of commit f7219ac and after: Cf 0.2 pF across the top resistor, Rz 2.1 kOhm, Cc 1.1 pF,
-vbp from the core's own diode XM12. The figures of the row on the drawn blocks are in the README and
-the datasheet.
+The circuit of commit 3f89401: Cf 0.2 pF across the top resistor, Rz 2.1 kOhm, Cc 1.2 pF, vbp from the
+core's own diode XM12. Cc was 1.1 pF until the model's row asked for more damping (`doc/notes/model_settling.md`),
+which cost about 7 ns at the full-scale codes (62.2 ns at ss_cold with 1.1 pF). The figures of the row
+on the drawn blocks are in the README and the datasheet.
