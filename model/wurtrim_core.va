@@ -23,14 +23,15 @@ module wurtrim_core_va(vdd, vss, inp, inn, out, vbp, vbt, trim5, trim4, trim3, t
     inout vdd, vss, inp, inn, out, vbp, vbt, trim5, trim4, trim3, trim2, trim1, trim0;
     electrical vdd, vss, inp, inn, out, vbp, vbt, trim5, trim4, trim3, trim2, trim1, trim0;
     electrical tail, n1, n2, nz, cas, vcn;
+    // lag states, as voltages: each pair device's control, the mirror output's gate, the second stage's gate
+    electrical lag1, lag2, lag4, lag6;
 
     // operating point of the closed loop at 0.325 V in, V to vss
     parameter real vbp0 = 0.8;
     parameter real vout0 = 0.65;
     parameter real vcn0 = 0.9;
 
-    // input pair, each side: EKV law on vsg + eta (v(tail) - v(vdd)), its drain current less tau_pair times
-    // its rate of change (the channel's transcapacitance)
+    // input pair, each side: EKV law on vsg + eta (v(tail) - v(vdd)), lagged by tau_pair
     parameter real is_pair = 10e-6 from (0:inf);
     parameter real vth_pair = 0.4;
     parameter real nu_pair = 0.04 from (0:inf);
@@ -42,7 +43,7 @@ module wurtrim_core_va(vdd, vss, inp, inn, out, vbp, vbt, trim5, trim4, trim3, t
     parameter real cgd_pair = 15e-15 from [0:inf);       // gate to its drain
     parameter real cgb_pair = 0.2e-12 from [0:inf);      // gate to the n-well (vdd) at the operating point
     parameter real cgb_inversion = 0;                    // its fall over the whole of cgs's sigmoid
-    parameter real cgb_share = 0.5 from [0:1];           // the operating point's place on that sigmoid
+    parameter real cgb_share = 0.5 from (0:1);           // the operating point's place on that sigmoid
     parameter real c_inputs = 0 from [0:inf);            // inp to inn
     parameter real c_tail = 0.2e-12 from [0:inf);        // tail to vss
 
@@ -50,7 +51,7 @@ module wurtrim_core_va(vdd, vss, inp, inn, out, vbp, vbt, trim5, trim4, trim3, t
     parameter real i_tail = 50e-6 from (0:inf);
     parameter real gm_tail = 300e-6 from [0:inf);
 
-    // NMOS mirror: XM3 a diode on n1, XM4 its copy into n2 less tau_mirror times its rate of change
+    // NMOS mirror: XM3 a diode on n1, XM4 its copy into n2 with a lag
     parameter real is_mirror = 10e-6 from (0:inf);
     parameter real vth_mirror = 0.4;
     parameter real nu_mirror = 0.04 from (0:inf);
@@ -66,8 +67,7 @@ module wurtrim_core_va(vdd, vss, inp, inn, out, vbp, vbt, trim5, trim4, trim3, t
     parameter real cc = 1.2e-12 from (0:inf);
     parameter real c_nz = 0 from [0:inf);
 
-    // second stage: XM6 (EKV law on n2 less tau_stage times its rate of change, with its reverse term on
-    // n_stage cas) into cas,
+    // second stage: XM6 (EKV law on n2, lagged by tau_stage, with its reverse term on n_stage cas) into cas,
     // under the cascode XM8 (EKV law on vcn less (1 + eta_cascode) cas, reverse term on out), against XM7 from vbp
     parameter real cas0 = 0.2;
     parameter real is_stage = 100e-6 from (0:inf);
@@ -110,9 +110,10 @@ module wurtrim_core_va(vdd, vss, inp, inn, out, vbp, vbt, trim5, trim4, trim3, t
     parameter real lsb_raise = 0.6e-3 from [0:inf);      // offset step of one magnitude LSB with sign 1, V
     parameter real iq = 0.45e-3 from [0:inf);            // the core's whole supply current at the operating point, A
     parameter real vlogic = 0.05 from (0:inf);           // width of a trim pin's threshold, V
+    parameter real glag = 1e-3 from (0:inf);             // scale of the lag states' currents, S
     parameter real vknee = 0.02 from (0:inf);            // voltage below which a source, the pair or XM4 fades, V
 
-    real half, sign, magnitude, vos, body, u1, u2, i1, i2, i3, i4, f6, i6, i8, drain6, drain8, isource, itail;
+    real half, sign, magnitude, vos, body, u1, u2, ushare, q1, q2, i1, i2, i3, i4, i6, i8, drain6, drain8, isource, itail;
 
     analog begin
         // trim pins: static levels from the fuses, read against half the supply
@@ -132,14 +133,14 @@ module wurtrim_core_va(vdd, vss, inp, inn, out, vbp, vbt, trim5, trim4, trim3, t
         itail = i_tail * (1 - tanh(gm_tail / i_tail * (V(vbp, vss) - vbp0))) * `COMPLIANCE(V(vdd, tail));
         isource = i_source * (1 - tanh(gm_source / i_source * (V(vbp, vss) - vbp0))) * `COMPLIANCE(V(vdd, out));
 
-        // input pair: the offset sits on inp's gate. The drain current's transcapacitance is tau_pair
-        // times its rate of change: the transistors' gate-to-drain transfer is gm - j w gm tau_pair with no
-        // droop of its real part up to 500 MHz, where a lag would lose 9 % of gm by 100 MHz.
+        // input pair: the offset sits on inp's gate, and each device's control lags by tau_pair
         body = eta_pair * V(tail, vdd);
-        i1 = `EKV(V(tail, inn) + body, is_pair, vth_pair, nu_pair);
-        i2 = `EKV(V(tail, inp) - vos + body, is_pair, vth_pair, nu_pair);
-        i1 = i1 - tau_pair * ddt(i1);
-        i2 = i2 - tau_pair * ddt(i2);
+        I(lag1, vss) <+ glag * (V(lag1, vss) - (V(tail, inn) + body));
+        I(lag1, vss) <+ glag * tau_pair * ddt(V(lag1, vss));
+        I(lag2, vss) <+ glag * (V(lag2, vss) - (V(tail, inp) - vos + body));
+        I(lag2, vss) <+ glag * tau_pair * ddt(V(lag2, vss));
+        i1 = `EKV(V(lag1, vss), is_pair, vth_pair, nu_pair);
+        i2 = `EKV(V(lag2, vss), is_pair, vth_pair, nu_pair);
         I(vdd, tail) <+ itail;
         // each device fades out as its drain reaches the tail, as the mirror output does at vss
         I(tail, n1) <+ i1 * `COMPLIANCE(V(tail, n1));
@@ -153,18 +154,21 @@ module wurtrim_core_va(vdd, vss, inp, inn, out, vbp, vbt, trim5, trim4, trim3, t
         I(inp, n2) <+ cgd_pair * ddt(V(inp, n2));
         I(inn, n1) <+ cgd_pair * ddt(V(inn, n1));
         // Gate to well: the well takes the gate's charge over as the channel empties, along the same sigmoid
-        // as cgs. The charge leaves the operating point's small-signal capacitances as they are.
-        I(inp, vdd) <+ ddt(cgb_pair * V(inp, vdd) + cgb_inversion * 2 * nu_pair * cgs_width
-                           * (`SOFTPLUS(u2) - cgb_share * u2));
-        I(inn, vdd) <+ ddt(cgb_pair * V(inn, vdd) + cgb_inversion * 2 * nu_pair * cgs_width
-                           * (`SOFTPLUS(u1) - cgb_share * u1));
+        // as cgs, below the operating point's inversion; above it the capacitance stays at cgb_pair. The
+        // charge leaves the operating point's small-signal capacitances as they are.
+        ushare = ln(cgb_share / (1 - cgb_share));
+        q2 = (u2 < ushare) ? `SOFTPLUS(u2) - cgb_share * u2 : `SOFTPLUS(ushare) - cgb_share * ushare;
+        q1 = (u1 < ushare) ? `SOFTPLUS(u1) - cgb_share * u1 : `SOFTPLUS(ushare) - cgb_share * ushare;
+        I(inp, vdd) <+ ddt(cgb_pair * V(inp, vdd) + cgb_inversion * 2 * nu_pair * cgs_width * q2);
+        I(inn, vdd) <+ ddt(cgb_pair * V(inn, vdd) + cgb_inversion * 2 * nu_pair * cgs_width * q1);
         I(inp, inn) <+ c_inputs * ddt(V(inp, inn));
         I(tail, vss) <+ c_tail * ddt(V(tail, vss));
 
         // mirror load
+        I(lag4, vss) <+ glag * (V(lag4, vss) - V(n1, vss));
+        I(lag4, vss) <+ glag * tau_mirror * ddt(V(lag4, vss));
         i3 = `EKV(V(n1, vss), is_mirror, vth_mirror, nu_mirror);
-        i4 = ratio_mirror * `EKV(V(n1, vss), is_mirror, vth_mirror, nu_mirror);
-        i4 = i4 - tau_mirror * ddt(i4);
+        i4 = ratio_mirror * `EKV(V(lag4, vss), is_mirror, vth_mirror, nu_mirror);
         I(n1, vss) <+ i3 + c_n1 * ddt(V(n1, vss));
         // the first stage's output conductance is carried by XM4, so that its current leaves the two load
         // nets and the mirror passes on the whole of the pair's signal
@@ -177,13 +181,15 @@ module wurtrim_core_va(vdd, vss, inp, inn, out, vbp, vbt, trim5, trim4, trim3, t
         I(nz, vss) <+ c_nz * ddt(V(nz, vss));
 
         // second stage and its cascode
+        I(lag6, vss) <+ glag * (V(lag6, vss) - V(n2, vss));
+        I(lag6, vss) <+ glag * tau_stage * ddt(V(lag6, vss));
         // The reverse terms see cas no lower than vss and out no lower than cas, so that neither device
         // conducts backwards: the model has no junctions to stop a net that falls below them.
         drain6 = vknee * `SOFTPLUS(V(cas, vss) / vknee);
         drain8 = V(cas, vss) + vknee * `SOFTPLUS(V(out, cas) / vknee);
-        f6 = `EKV(V(n2, vss), is_stage, vth_stage, nu_stage);
-        i6 = (f6 - `EKV(V(n2, vss) - n_stage * drain6, is_stage, vth_stage, nu_stage))
-             * (1 + lambda_stage * (V(cas, vss) - cas0)) - tau_stage * ddt(f6);
+        i6 = (`EKV(V(lag6, vss), is_stage, vth_stage, nu_stage)
+              - `EKV(V(lag6, vss) - n_stage * drain6, is_stage, vth_stage, nu_stage))
+             * (1 + lambda_stage * (V(cas, vss) - cas0));
         i8 = `EKV(V(vcn, vss) - (1 + eta_cascode) * V(cas, vss), is_cascode, vth_cascode, nu_cascode)
              - `EKV(V(vcn, vss) - (1 + eta_cascode) * drain8, is_cascode, vth_cascode, nu_cascode);
         I(cas, vss) <+ i6 + c_cas * ddt(V(cas, vss));
