@@ -352,7 +352,9 @@ run that covers it.
      - high
      - ``make test`` builds the model and the LEF first; the tester gives a verdict and exits 3 on a
        reject: a trimmed reading beyond what the drift leaves of 1.5 mV, a full-scale code, a feedback
-       ratio off 0.5 by more than 0.6 %. The bias-resistor fault is also held to ``model_settling``.
+       ratio off 0.5 by more than 0.6 %. The bias-resistor fault is also held to ``model_settling``,
+       which it moves past 15 % at four corners; the bench refuses the faulty circuit at ff_hot, so
+       that entry stands in ``signoff/pending``.
      - ``tests/test_trim_search.py`` and ``tests/test_trim_netlist.py`` (each reject and a pass); the
        faults check of ``signoff run``; CI's ``make test`` on a fresh clone.
    * - R44 (G8)

@@ -27,58 +27,69 @@ logic bench, a reset test, the digital flow and a logic fault) do not apply.
 ## Results
 
 The figures below come from five whole runs over the five corners of the specification, all at
-commit a5729cb. `signoff run signoff/wurtrim.toml` holds every row of the specification with each
+commit 81ec056. `signoff run signoff/wurtrim.toml` holds every row of the specification with each
 of the three blocks as its drawn layout, extracted by Magic with capacitance only and wired by the
-top netlist (signoff's table says "configured" for these netlists). `signoff run
-signoff/wurtrim_top.toml` extracts the whole IP as drawn, with the straps between its blocks, and
-holds the settling row on it. The blocks' own runs (`wurtrim_bias.toml`, `wurtrim_core.toml`,
-`wurtrim_divider.toml`) hold each drawn block to DRC and LVS and to one row of its own. The worst
-corner is named. Trim rows are the worst of 30 mismatch samples at tt, ss_hot and ff_cold, each read
-at 1.62 V and 1.98 V and at -40 C and 105 C after a trim at 27 C and 1.8 V. The model's row compares
-the Verilog-A model with the extracted core.
+top netlist (signoff's table says "configured" for these netlists), and the project's own rows for a
+part away from its nominal point. `signoff run signoff/wurtrim_top.toml` extracts the whole IP as
+drawn, with the straps between its blocks, and holds the settling row on it and its LEF to the
+layout. The blocks' own runs (`wurtrim_bias.toml`, `wurtrim_core.toml`, `wurtrim_divider.toml`) hold
+each drawn block to DRC and LVS and to its own rows. The worst corner is named. Trim rows are the
+worst of 30 mismatch samples at tt, ss_hot and ff_cold, each read at 1.62 V and 1.98 V and at -40 C
+and 105 C after a trim at 27 C and 1.8 V. The model's row compares the Verilog-A model with the
+extracted core.
 
 | Row | Limit | Worst (where) | Typical (tt) | Run (signoff run on) | Netlist | Status |
 |---|---|---|---|---|---|---|
-| Settling to 0.1 %, typical corner | 80 ns max | 46.0 ns (tt, rising) | 46.0 ns | `wurtrim.toml` | blocks extracted | met |
-| Settling to 0.1 %, every corner | 80 ns max | 66.8 ns (ss_cold, rising) | 46.0 ns | `wurtrim.toml` | blocks extracted | met |
-| Settling to 0.1 %, every corner, the whole IP as drawn (the project's row) | 80 ns max | 66.6 ns (ss_cold, rising) | 45.8 ns | `wurtrim_top.toml` | whole extraction | met |
-| Phase margin, outputs 0.4 V and 0.9 V | 55 deg min | 61.9 deg (ff_hot) | 70.4 deg | `wurtrim.toml` | blocks extracted | met |
-| Open-loop DC gain, outputs 0.4 to 0.9 V | 65 dB min | 70.0 dB (ff_hot) | 71.4 dB | `wurtrim.toml` | blocks extracted | met |
-| Open-loop DC gain at ff_hot and 1.62 V (the project's row) | 65 dB min | 67.5 dB | | `wurtrim.toml` | blocks extracted | met |
-| Offset after trim, over mismatch, supply and temperature | 1.5 mV max | 0.47 mV (ss_hot, -40 C, 1.98 V) | 0.37 mV | `wurtrim.toml` | blocks extracted | met |
-| Trim range left over the untrimmed offset | 0 mV min | 14.7 mV (ff_cold, -40 C, 1.98 V) | 14.8 mV | `wurtrim.toml` | blocks extracted | met |
-| Trim range of each sign | 15 mV min | 18.0 mV (ff_cold) | 18.6 mV | `wurtrim.toml` | blocks extracted | met |
+| Settling to 0.1 %, typical corner | 80 ns max | 35.5 ns (tt, rising) | 35.5 ns | `wurtrim.toml` | blocks extracted | met |
+| Settling to 0.1 %, every corner | 80 ns max | 61.7 ns (ss_cold, rising) | 35.5 ns | `wurtrim.toml` | blocks extracted | met |
+| Settling to 0.1 %, every corner, the whole IP as drawn (the project's row) | 80 ns max | 61.3 ns (ss_cold) | | `wurtrim_top.toml` | whole extraction | met |
+| Settling to 0.1 % at both full-scale trim codes (the project's row; 70 ns aimed for) | 80 ns max | 69.1 ns (ss_cold, sign 0, rising) | 40.2 ns | `wurtrim.toml` | blocks extracted | met |
+| Overload recovery to 0.5 mV after the input is held at 0.9 V (the project's row) | 100 ns max | 106.3 ns (ss_cold) | 69.0 ns | `wurtrim.toml` | blocks extracted | missed, pending after three attempts |
+| Phase margin, outputs 0.4 V and 0.9 V | 55 deg min | 63.7 deg (ff_hot) | 71.9 deg | `wurtrim.toml` | blocks extracted | met |
+| Gain margin, outputs 0.4 V and 0.9 V (the project's row) | 10 dB min | 11.2 dB (ff_hot) | 12.0 dB | `wurtrim.toml` | blocks extracted | met |
+| Open-loop DC gain, outputs 0.4 to 0.9 V | 65 dB min | 69.4 dB (ff_hot) | 71.7 dB | `wurtrim.toml` | blocks extracted | met |
+| Open-loop DC gain at ff_hot and 1.62 V (the project's row) | 65 dB min | 67.0 dB | | `wurtrim.toml` | blocks extracted | met |
+| Offset after trim, over mismatch, supply and temperature | 1.5 mV max | 0.41 mV (ss_hot, -40 C, 1.62 V) | | `wurtrim.toml` | blocks extracted | met |
+| Trim range left over the untrimmed offset | 0 mV min | 11.4 mV (ff_cold, -40 C, 1.98 V) | | `wurtrim.toml` | blocks extracted | met |
+| Trim range of each sign | 15 mV min | 17.2 mV (ff_cold) | 18.0 mV | `wurtrim.toml` | blocks extracted | met |
 | Bias within 2 % after the supply ramp | 2 us max | 0 us (settled before the ramp ended, every corner) | 0 us | `wurtrim.toml` | blocks extracted | met |
-| Bias current after power-up (the project's row) | 5.5 to 17 uA | 6.88 uA (ss_cold), 14.3 uA (ff_hot) | 9.85 uA | `wurtrim.toml`, `wurtrim_bias.toml` | blocks extracted; bias alone in its own run | met |
+| Bias current after power-up (the project's row) | 5.5 to 17 uA | 6.90 uA (ss_cold), 15.4 uA (ff_hot) | 10.3 uA | `wurtrim.toml`, `wurtrim_bias.toml` | blocks extracted; bias alone in its own run | met |
 | Trim reference after power-up (the project's row) | 0.15 to 0.29 uA | 0.182 uA (ss_hot), 0.240 uA (ff_cold) | 0.205 uA | `wurtrim.toml` | blocks extracted | met |
-| Supply current, typical | 1.2 mA max | | 0.472 mA | `wurtrim.toml` | blocks extracted | met |
-| Model settling against the transistors | 15 % max | 7.8 % (ff_hot, rising) | 2.2 % | `wurtrim.toml` | model against the extracted core | met |
-| Noise at 1 MHz (stretch) | 15 nV/rtHz max | 23.0 nV/rtHz (ss_hot) | 18.9 nV/rtHz | `wurtrim.toml` | blocks extracted | missed, stretch |
-| PSRR at 1 MHz, input-referred (stretch) | 40 dB min | 40.7 dB (ss_hot) | 42.7 dB | `wurtrim.toml` | blocks extracted | met, stretch |
-| Core alone: phase margin, fed by the bias block's and the divider's schematics | 55 deg min | 62.1 deg (ff_hot) | 70.6 deg | `wurtrim_core.toml` | core extracted | met |
+| Bias block's Vsg/R loop, phase margin (the project's row) | 55 deg min | 75.8 deg (ff_hot) | 82.6 deg | `wurtrim_bias.toml` | bias extracted | met |
+| Supply current, typical | 1.2 mA max | | 0.533 mA | `wurtrim.toml` | blocks extracted | met |
+| Model settling against the transistors | 15 % max | 13.4 % (tt, falling) | 13.4 % | `wurtrim.toml` | model against the extracted core | met |
+| Noise at 1 MHz (stretch) | 15 nV/rtHz max | 22.9 nV/rtHz (ss_hot) | 18.7 nV/rtHz | `wurtrim.toml` | blocks extracted | missed, stretch |
+| PSRR at 1 MHz, input-referred (stretch) | 40 dB min | 41.0 dB (ss_hot) | 43.0 dB | `wurtrim.toml` | blocks extracted | met, stretch |
+| Core: phase margin with the drawn bias block and divider (the project's row) | 55 deg min | 63.7 deg (ff_hot) | 71.9 deg | `wurtrim_core.toml` | all three blocks extracted | met |
 | Divider alone: ratio error, 3 sigma of 30 samples at tt (the project's row) | 1.2 % max | 0.61 % | | `wurtrim_divider.toml` | divider extracted | met |
-| Each block and the whole IP: DRC (Magic and the kit's KLayout deck), LVS | 0 errors, match | 0 errors, match | | each of the five | layout | met |
+| Each block and the whole IP: DRC in Magic's full rules and the kit's KLayout deck, LVS | 0 errors, match | 0 errors, match | | each of the five | layout | met; antenna and density rules are not run |
 | Whole IP: LEF abstract true of its layout | true | true | | `wurtrim_top.toml` | layout and LEF | met |
 
-All five verdicts are SIGNOFF PASS, and `.ci/run` on a clean clone at commit 259aa64, with an empty
-HOME, ended all five in SIGNOFF PASS in 12 minutes on 8 cores, with the three planted faults of
-`wurtrim.toml` and the layout fault of `wurtrim_core.toml` caught. The whole IP is 23155 um^2 (bias 5298 um^2, core 10136 um^2,
-divider 940 um^2), with 1.87 pF of extracted wiring capacitance. Drawing the bias block and the
-divider cost 0.8 ns of settling at ss_cold (66.8 ns against 65.9 ns with them as schematics at commit
-b53bd39) and moved the worst phase margin from 61.7 to 61.9 degrees; the straps between the blocks
-change the settling by less than 0.2 ns (run of `wurtrim_top.toml`). The planted faults are caught:
-the DAC's sign switches drawn onto the wrong load nodes fail LVS; the start-up device's gate tied off,
-in the bias block's schematic and layout alike, fails `powerup`; and the beta multiplier's resistor
-segments strapped in parallel fail `supply_current` (3.53 mA at tt) and the bias current's window,
-and on the model bench at tt (a patched copy of commit a5729cb) move the model's tail current from
-48.1 to 345 uA and its second stage's source from 0.389 to 2.97 mA. Two project figures are not met
-and stand in `signoff/pending`: the trim correction's drift budget and the noise stretch row. PSRR
-is the signal gain over the supply gain, input-referred, as op-amp datasheets give it; the
-output-referred figure is 34.6 dB at ss_hot and 36.7 dB at tt.
+The core, bias, divider and top runs end SIGNOFF PASS. `wurtrim.toml` ends SIGNOFF OPEN: its two
+failures, the overload recovery and the model-row fault, stand on the pending list. The whole IP is 245.3 um x 72.9 um
+(17882 um^2, against 23155 um^2 before its blocks were packed): bias 3992 um^2, core 10136 um^2,
+divider 1253 um^2, with 1.85 pF of extracted wiring capacitance. Its LEF obstructs met1 to met5 over
+the whole outline, pins excepted, and gives the chip's power grid vdd and vss straps on met4.
+The planted faults are caught: the DAC's sign switches drawn onto the wrong load nodes fail LVS;
+the start-up device's gate tied off, in the bias block's schematic and layout alike, fails `powerup`;
+and the beta multiplier's resistor segments strapped in parallel fail `supply_current` and the bias
+current's window. The same slip moves the model's row past 15 % at four corners, but at ff_hot the
+model bench refuses the faulty circuit, so signoff does not count that entry as caught; it stands in
+`signoff/pending`. Three project figures are not met: the overload recovery (above), and two that stand
+in `signoff/pending` without a row, the trim correction's drift budget and the noise stretch row.
+PSRR is the signal gain over the supply gain, input-referred, as op-amp datasheets give it.
+
+A part away from its nominal point was the last round of work. Settling holds at either full-scale
+trim code (`doc/notes/trim_code_settling.md`), the loop has its gain margin printed and 11 dB of it
+(`doc/notes/loop_margins.md`), the bias block's own loop is compensated (`doc/notes/bias_loop.md`),
+the output stage's vias carry its current at 105 C within the kit's limits
+(`doc/notes/layout_currents.md`), and the overload recovery came down from 165 ns to 106 ns at
+ss_cold (`doc/notes/overload_recovery.md`). The 1.2 pF of Cc that the model's row needs costs that
+recovery its last 6 ns and the full-scale codes about 7 ns (`doc/notes/model_settling.md`).
 
 The model (`model/wurtrim_core.va`, `doc/model.md`) is the core drawn as it is built, with every value
 read from the transistors' admittances and DC sweeps at each corner. Its settling time is within
-7.8 % of the transistors' at every corner and its phase margin within 1.9 degrees (commit a5729cb).
+13.4 % of the transistors' at every corner and its phase margin within 2 degrees (commit 84433ae).
 Its card at each corner is committed in `model/wurtrim_core_cards.lib`, with `model/example.sp` to
 show how to use it.
 Beyond CI, `make crossings` holds every row at six crossings of process, supply, temperature and
@@ -91,9 +102,10 @@ each design failure met has a note in `doc/notes/`.
 ![Layout of the whole IP](doc/wurtrim_layout.png)
 
 The whole IP as drawn (`doc/wurtrim_layout.png`, rendered from the GDS by `make layout-png`): the
-bias block on the left, the core (the OTA and the trim DAC, `doc/wurtrim_core_layout.png`) beside it,
-and the divider under the core's input pair, with every pin but vdd on the bottom edge. Its pins,
-layers and places, from the LEF, are in the datasheet.
+bias block on the left, the divider standing upright in the column beside it, and the core (the OTA
+and the trim DAC, `doc/wurtrim_core_layout.png`) on the right, with every signal pin on the bottom
+edge and the supplies on met4 straps along the top and bottom. Its pins, layers and places, from the
+LEF, are in the datasheet.
 
 ## Pins
 
@@ -118,10 +130,10 @@ tester procedure, the sizing script, the benches' own measurements and the model
 | Command | What it does |
 |---|---|
 | `make` | settling bench at tt through `signoff sim` (`make CORNER=ss_hot` for another corner), on the extracted blocks |
-| `make test` | the tests in `tests/` |
+| `make test` | the tests in `tests/`, after building the compiled model and the LEF that they read |
 | `make gmid` | gm/ID tables of nfet_01v8 and pfet_01v8_lvt at every corner, in `build/gmid` |
 | `make size` | the OTA's chosen and simulated operating points, stage gains and headroom |
-| `make trim NETLIST=path` | the tester procedure on any netlist that defines `wurtrim_bias`, `wurtrim_core` and `wurtrim_divider`, with or without the top level `wurtrim` (the default, `netlist/wurtrim.spice`, includes the three blocks' schematics); writes the code and the offsets before and after trim to `build/trim/trim_result.txt`, and removes that file first, so a failed trim leaves none |
+| `make trim NETLIST=path` | the tester procedure on any netlist that defines `wurtrim_bias`, `wurtrim_core` and `wurtrim_divider`, with or without the top level `wurtrim` (the default, `netlist/wurtrim.spice`, includes the three blocks' schematics); writes the code, the offsets before and after trim, the feedback ratio and the verdict to `build/trim/trim_result.txt`, and removes that file first, so a failed trim leaves none; exits 3 on a rejected part and 1 on an error |
 | `make layout` | draws each block with Magic from its script in `layout/` into `build/layout/BLOCK.gds`, and the whole IP `wurtrim` from `layout/wurtrim.tcl` into `build/layout/wurtrim.gds` with its LEF abstract |
 | `make lef` | the LEF abstract of the whole IP, `build/layout/wurtrim.lef`, written by Magic in the same run as its GDS |
 | `make layout-png` | renders the core's GDS and the whole IP's with KLayout into `doc/wurtrim_core_layout.png` and `doc/wurtrim_layout.png`, with a scale and the blocks named |
@@ -137,8 +149,10 @@ tester procedure, the sizing script, the benches' own measurements and the model
 
 The tester procedure reads the closed-loop offset as Vout/2 - Vin at 0.325 V in, with one reading per
 step. The reading at code 0 gives the sign, five readings search the magnitude from its MSB, and the
-code is the read code with the smallest reading. It runs at 27 C and 1.8 V, and it refuses a missing
-or broken netlist with an error and a non-zero exit.
+code is the read code with the smallest reading. Two more readings at 0.2 V and 0.45 V give the gain.
+It rejects a part whose trimmed reading leaves too little of 1.5 mV for the drift, whose code is at
+full scale, or whose feedback ratio misses 0.5 by more than 0.6 % (the datasheet's test flow). It runs
+at 27 C and 1.8 V, and it refuses a missing or broken netlist with an error and a non-zero exit.
 
 ## Tools
 
@@ -161,7 +175,7 @@ PASS or OPEN.
 | Folder | Contents |
 |---|---|
 | `netlist/` | one hand-written subcircuit a block, the top level `wurtrim`, which includes them, and `make_trimdac.py`, which types out the DAC's 31 unit sources |
-| `benches/` | ngspice decks, one a row of the specification, `divider.sp` for the divider's ratio, and the model fit's two decks (`model_fit.sp`, `model_stages.sp`) |
+| `benches/` | ngspice decks, one a row of the specification or of the project (`settling_trim.sp`, `overload.sp`, `bias_loop.sp`), `divider.sp` for the divider's ratio, and the model fit's two decks (`model_fit.sp`, `model_stages.sp`) |
 | `model/` | `wurtrim_core.va`, the Verilog-A model of the core, its generated cards `wurtrim_core_cards.lib` and the example `example.sp` |
 | `layout/` | one Magic script a drawn block (`wurtrim_bias.tcl`, `wurtrim_core.tcl`, `wurtrim_divider.tcl`) built from the kit's device generators, `wurtrim.tcl`, which places and straps them into the whole IP, `draw.tcl`, the drawing helpers that every script sources, `render.py` for the pictures and `pins.py` for the pin tables |
 | `gmid/` | the gm/ID sweep and the sizing script |

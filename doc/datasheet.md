@@ -29,28 +29,27 @@ found the code; the IP has no clock, no register and no other on-chip logic.
 
 ## Pins of the IP
 
-The whole IP is the drawn cell `wurtrim`, 228.8 um x 101.2 um (23155 um^2) with its origin at the
+The whole IP is the drawn cell `wurtrim`, 245.3 um x 72.9 um (17882 um^2) with its origin at the
 lower left corner. Its GDS and LEF are not delivered as files: `make layout` draws every block and
 the top cell with Magic from the scripts in `layout/` and the kit's device generators, into
 `build/layout/wurtrim.gds`, and writes the LEF abstract `build/layout/wurtrim.lef` in the same run
-(`make lef`). Every pin is a label on metal in the top cell, and every pin but vdd reaches the bottom
-edge. The layers and rectangles below are the LEF's, printed by `python3 layout/pins.py --lef
-build/layout/wurtrim.lef` at commit a5729cb; a pin's rectangle is the whole strap that carries its
-label, from the edge into the block that it feeds. The levels and loads are from run W, and the
-supply current at the other corners from run P.
+(`make lef`). Every signal pin is a 0.5 um stub on metal at the bottom edge, and the supplies are
+met4 straps across the whole width. The layers and rectangles below are the LEF's, printed by
+`python3 layout/pins.py --lef build/layout/wurtrim.lef` at commit 81ec056. The levels and loads are
+from run W, and the supply current at the other corners from run P.
 
 | Pin | Direction | Level | Current or load | Layer | Rectangle x1, y1, x2, y2 (um) |
 |---|---|---|---|---|---|
-| vdd | inout, power | 1.62 V to 1.98 V | 0.472 mA at tt, 0.332 mA (ss_cold) to 0.684 mA (ff_hot) | met1 | top rail, pin 161.28, 99.20, 228.80, 101.20 |
-| vss | inout, ground | 0 V | returns the same | met1 | bottom rail, pin 133.28, 0.00, 228.80, 2.00 |
-| vin | input, analog | 0.2 V to 0.45 V | gate only, 0.27 to 0.38 pF in the loop | met3 | 136.65, 0.00, 136.95, 79.26 |
-| vout | output, analog | 0.4 V to 0.9 V | drives the inner divider (16 kOhm) and up to 2 pF | met3 | 79.60, 0.00, 80.00, 80.50 |
-| trim5 | input, signal | static vss or vdd | gate of one minimum inverter | met2 | 169.86, 0.00, 170.14, 40.06 |
-| trim4 | input, signal | same | same | met2 | 179.86, 0.00, 180.14, 40.06 |
-| trim3 | input, signal | same | same | met2 | 189.86, 0.00, 190.14, 40.06 |
-| trim2 | input, signal | same | same | met2 | 199.86, 0.00, 200.14, 40.06 |
-| trim1 | input, signal | same | same | met2 | 209.86, 0.00, 210.14, 40.06 |
-| trim0 | input, signal | same | same | met2 | 219.86, 0.00, 220.14, 40.06 |
+| vdd | inout, power | 1.62 V to 1.98 V | 0.533 mA at tt, 0.360 mA (ss_cold) to 0.795 mA (ff_hot) | met4 | 0.00, 70.90, 245.30, 72.90 |
+| vss | inout, ground | 0 V | returns the same | met4 | 0.00, 3.00, 245.30, 5.00 |
+| vin | input, analog | 0.2 V to 0.45 V | gate only, 0.27 to 0.38 pF in the loop | met3 | 153.15, 0.00, 153.45, 0.50 |
+| vout | output, analog | 0.4 V to 0.9 V | drives the inner divider (16 kOhm with 0.2 pF across its top half) and up to 2 pF | met3 | 99.30, 0.00, 99.70, 0.50 |
+| trim5 | input, signal | static vss or vdd | gate of one minimum inverter | met2 | 186.36, 0.00, 186.64, 0.50 |
+| trim4 | input, signal | same | same | met2 | 196.36, 0.00, 196.64, 0.50 |
+| trim3 | input, signal | same | same | met2 | 206.36, 0.00, 206.64, 0.50 |
+| trim2 | input, signal | same | same | met2 | 216.36, 0.00, 216.64, 0.50 |
+| trim1 | input, signal | same | same | met2 | 226.36, 0.00, 226.64, 0.50 |
+| trim0 | input, signal | same | same | met2 | 236.36, 0.00, 236.64, 0.50 |
 
 | Pin | Function |
 |---|---|
@@ -237,7 +236,7 @@ ends of supply and temperature.
 
 | Reject | Limit | Why |
 |---|---|---|
-| The trimmed reading | above 1.0 mV less 5 % of the correction (0.8 mV for a 4 mV correction) | after trim the offset must stay within the specification's 1.5 mV at every supply and temperature; 0.5 mV is kept for the amplifier's own drift, the supply and the change of gain, and 5 % of the correction for the DAC's drift over temperature (at most 4.6 % over 300 samples, run S) |
+| The trimmed reading | above 1.0 mV less 6 % of the correction (0.76 mV for a 4 mV correction) | after trim the offset must stay within the specification's 1.5 mV at every supply and temperature; 0.5 mV is kept for the amplifier's own drift, the supply and the change of gain, and 6 % of the correction for the DAC's drift over supply and temperature (at most 5.9 % in the trim row of run W) |
 | The code | magnitude 31 of either sign | a full-scale code means the offset may lie beyond the trim range |
 | The feedback ratio | more than 0.6 % from 0.5 | half the divider's ratio tolerance (1.2 % of Rtop / Rbottom at 3 sigma), so an open, shorted or mismatched divider is caught |
 
@@ -285,27 +284,48 @@ temperature (run S).
 
 ![Layout of the whole IP](wurtrim_layout.png)
 
-The whole IP `wurtrim` is 228.8 um x 101.2 um (23155 um^2). `layout/wurtrim.tcl` places the three
-drawn blocks and draws the straps between them: the bias block on the left, the core beside it with a
-routing gap for vbp, vbt and vout, and the divider under the core's input pair, left of the inverting
-input so that neither vin nor fb crosses it. vbt crosses the channel under the core in metal4, every
-other strap is metal2 or metal3, and the blocks' supply rails are joined into a vdd rail along the top
-edge and a vss rail along the bottom edge. Each block is drawn by its own short script from the kit's
-device generators, and every script sources the same small file of drawing helpers (`layout/draw.tcl`).
+The whole IP `wurtrim` is 245.3 um x 72.9 um (17882 um^2). `layout/wurtrim.tcl` places the three
+drawn blocks and draws the straps between them: the bias block on the left with its top level with
+the core's, the divider standing upright in a column between them next to the core's out pin, and the
+core on the right. vbt and vbp run down the column's left side, out down its right side to the vout
+pin, and fb from the divider's foot along the channel under the core to inn. The blocks' supply rails
+are joined in metal1 and tied up through via stacks of 16 or more cuts to two met4 straps. Each
+block is drawn by its own short script from the kit's device generators, and every script sources
+the same small file of drawing helpers (`layout/draw.tcl`).
 
 | Block | Cell | Size (um) | Area (um^2) | Matching |
 |---|---|---|---|---|
-| Bias | `wurtrim_bias` | 75.8 x 69.9 | 5298 | the beta multiplier's 1:8 pair as a common centroid with dummies (D B A B B A B D); each mirror's reference beside its copies; XRB in five and XRC in ten equal series segments |
-| Core | `wurtrim_core` | 145.0 x 69.9 | 10136 | the input pair ABBA over BAAB and the mirror load D A B B A A B B A D, both common centroids with dummies; Cc and Rz beside the second stage; the DAC's 6 x 10 unit array with dummies |
-| Divider | `wurtrim_divider` | 38.7 x 24.3 | 940 | each resistor four equal units in series, interleaved D A B B A B A A B D, with equal strap lengths for both |
+| Bias | `wurtrim_bias` | 71.8 x 55.6 | 3992 | the beta multiplier's 1:8 pair as a common centroid with dummies (D B A B B A B D); the 40 uA sink XMS above it, centred on XMN1's fingers with end dummies; each mirror's reference beside its copies; XRB in five and XRC in ten equal series segments |
+| Core | `wurtrim_core` | 145.0 x 69.9 | 10136 | the input pair ABBA over BAAB and the mirror load D A B B A A B B A D, both common centroids with dummies; the vbp diode XM12 in the row of XM5, XM7 and XM9 with their 4 um fingers; Cc and Rz beside the second stage; the DAC's 6 x 10 unit array with dummies |
+| Divider | `wurtrim_divider` | 51.56 x 24.3 | 1253 | each resistor four equal units in series, interleaved D B A A B A B B A D, with equal strap lengths for both; Cf past the end of the row, its top plate on fb |
 
 The picture is generated from the GDS by `layout/render.py` (`make layout-png`), with its axes in
 microns, and `doc/wurtrim_core_layout.png` shows the core alone with its inner blocks named.
 
+### Keep-out and supply straps
+
+The LEF abstract obstructs met1, met2, met3, met4 and met5 over the whole outline, pins excepted, so
+a chip router must not run any wire over the IP: Cc's top plate, fb, nz and the bias nets lie under
+it, and a single met5 wire across the OTA was found to move the settled output by 13 mV. No metal layer
+is free over the outline. The signal pins are 0.5 um stubs on the bottom edge; route to them from
+below. The supplies are two met4 straps across the whole width, which the chip's power grid lands on:
+
+| Pin | Layer | Rectangle x1, y1, x2, y2 (um) |
+|---|---|---|
+| vdd | met4 | 0.00, 70.90, 245.30, 72.90 |
+| vss | met4 | 0.00, 3.00, 245.30, 5.00 |
+
+Drop vias from met5 onto these straps anywhere along them. Each strap's via stack into the blocks is
+sized for the whole IP's 0.80 mA at ff_hot against the kit's limits derated to 105 C
+(`doc/notes/top_level_drawing.md`), and every via on the output, cascode and supply paths inside the
+blocks is listed with its current in `doc/notes/layout_currents.md`.
+
+### What was checked
+
 Every run above is clean in DRC (Magic's full rules and the kit's KLayout deck) and matches in LVS,
-and the LEF is true of the layout (run T). Extraction finds 1.87 pF of wiring capacitance in the
-whole IP, of which the blocks hold 0.40 pF (bias), 1.39 pF (core) and 0.02 pF (divider), and the
-straps between them about 0.05 pF (runs T, B, C, D). Signoff does not check everything, and says so:
+and the LEF is true of the layout (run T). Extraction finds 1.85 pF of wiring capacitance in the
+whole IP, of which the blocks hold 0.35 pF (bias), 1.40 pF (core) and 0.04 pF (divider), and the
+straps between them about 0.06 pF (runs T and C). Signoff does not check everything, and says so:
 
 - antenna rules are not run;
 - density rules are not run, because no cell is marked as a finished tile;

@@ -140,17 +140,20 @@ with Cc at 23.5 um. At tt the transistors overshoot by 0.59 mV, just outside the
 The loop gains still agree (phase within 1 degree to 50 MHz), so the miss is in the response to the
 input and in the large signal.
 
-9. *Transcapacitance in place of lags* (commit 8742fbb). The transistors' transfer admittances (the pair,
-   the mirror, XM6) are gm - j w C with no droop of their real part up to 500 MHz, where the model's
-   first-order lags lost 9 % of the pair's gm by 100 MHz. Each device's current now carries its
-   transcapacitance, i - tau di/dt, with the same tau. The closed-loop gain from the input moved halfway
-   to the transistors' (0.49 dB under them at 50 MHz, from 0.76 dB). tt 14.9 %, ss_hot 25.0 % (falling).
-10. *The gate-to-well capacitance of a device that turns off* (commit 8742fbb). On the fall, XM1 turns off
-    and fb, which the divider's Cf now couples to the output, sees its gate. The switched copy of the
-    stage deck showed the idle gate at 496 fF against 387 fF in the model at tt: the well takes over the
-    channel's charge. The gate-to-well charge now follows the same sigmoid as cgs, through the idle
-    device's value, without moving the operating point's small-signal capacitances. tt 14.4 %, ss_hot
-    19.0 %.
+9. *Transcapacitance in place of lags* (commit 8742fbb, not kept). The transistors' transfer admittances
+   (the pair, the mirror, XM6) are gm - j w C with no droop of their real part up to 500 MHz, where the
+   model's first-order lags lose 9 % of the pair's gm by 100 MHz. With each device's current carrying
+   its transcapacitance, i - tau di/dt, the closed-loop gain from the input moved halfway to the
+   transistors' (0.49 dB under them at 50 MHz, from 0.76 dB): tt 14.9 %, ss_hot 25.0 % (falling). It
+   was taken out again (commit 84433ae): on the circuit with the bias-resistor fault its transient
+   could not start at ff_cold (timestep too small on its implicit equations), where the lags run.
+10. *The gate-to-well capacitance of a device that turns off* (commits 8742fbb and 84433ae). On the fall,
+    XM1 turns off and fb, which the divider's Cf now couples to the output, sees its gate. The switched
+    copy of the stage deck showed the idle gate at 496 fF against 387 fF in the model at tt: the well
+    takes over the channel's charge. The gate-to-well charge now follows the same sigmoid as cgs below
+    the operating point's inversion, through the idle device's value, and stays at the operating
+    point's value above it, without moving the operating point's small-signal capacitances. With the
+    transcapacitance of attempt 9, tt 14.4 %, ss_hot 19.0 %.
 
 Neither closed the gap at Cc 23.5 um. The rest is in the off device's coupling to the falling tail
 (the fb spike reads -40 mV in the transistors, -48 mV in the model of attempt 8 and -55 mV with attempt
@@ -162,10 +165,11 @@ with Cc at 24, 24.25 and 25 um:
 |---|---|---|---|---|
 | 23.5 um | 19.0 % (ss_hot, falling) | 54.5 ns | 62.2 ns | 96.1 ns |
 | 24 um | 23.9 % (tt, falling), and ff_cold did not converge | 59.4 ns | 66.8 ns | 97.2 ns |
-| 24.25 um | 11.6 % (ss_hot, falling) | 61.7 ns | 69.1 ns | 106.3 ns |
+| 24.25 um | 11.6 % (ss_hot, falling); 13.4 % (tt, falling) with the lags of the final model | 61.7 ns | 69.1 ns | 106.3 ns |
 | 25 um | 9.6 % (tt, falling) | 68.5 ns | not run | not run |
 
 The model's error jumps between neighbouring values because each corner's transistor step sits near a
-band edge, so the row is met with 3.4 % of room and stays fragile. The cost is recorded where it falls:
+band edge, so the row is met with little room (13.4 % at tt, falling, with the final model) and stays
+fragile. The cost is recorded where it falls:
 the full-scale codes settle within the 70 ns aimed for at 69.1 ns, and the overload recovery misses its
 100 ns (`doc/notes/overload_recovery.md`). The figures of the row on the drawn blocks are in the README.

@@ -1,10 +1,12 @@
 # Drawing the top level
 
-`layout/wurtrim.tcl` places the bias block and the core side by side on a 3 um channel along the
-bottom edge, and stands the divider upright in a column between them, next to the core's out pin.
+`layout/wurtrim.tcl` places the bias block and the core side by side above a 3 um channel along the
+bottom edge, with their tops level so that their vdd rails meet, and stands the divider upright in a
+column between them, next to the core's out pin. The bias block is 14.3 um lower than the core: a
+metal1 rail under it at the vss band's height and a riser up its left edge take its vss rail down.
 The divider is drawn as a row (`layout/wurtrim_divider.tcl`) and placed turned a quarter clockwise,
-so that Cf and the fb pin come to the bottom of the column. The whole IP is 249.3 um x 72.9 um
-(18174 um^2), of which the blocks take 16687 um^2.
+so that Cf and the fb pin come to the bottom of the column. The whole IP is 245.3 um x 72.9 um
+(17882 um^2), of which the blocks take 15381 um^2 (bias 3992, core 10136, divider 1253).
 
 Every coordinate comes from the outlines and pin dicts that the block procs return, so a redrawn
 bias block or core drops in as long as its pins stay on the edges that the wiring expects. The
@@ -23,8 +25,8 @@ fb is about 55 um long in the channel. It crosses out once, at the foot of the c
 adds to Cf, and it crosses the vss strap twice for 2 um (leaving the divider and climbing to inn).
 
 DRC is clean in both decks, LVS matches, the LEF is true of the layout, and settle_whole is at most
-71.5 ns (ss_cold) against 80 ns on the whole extraction (`signoff run signoff/wurtrim_top.toml` at
-commit e9f6f7a).
+61.3 ns (ss_cold) against 80 ns on the whole extraction (`signoff run signoff/wurtrim_top.toml` at
+commit 81ec056).
 
 ## Supply straps
 
@@ -33,8 +35,8 @@ only supply pins, and the datasheet should name them.
 
 | Pin | Layer | Rectangle (um) | Over |
 |---|---|---|---|
-| vdd | met4 | 0, 70.9 to 249.3, 72.9 | the blocks' top rails |
-| vss | met4 | 0, 3.0 to 249.3, 5.0 | the blocks' bottom rails |
+| vdd | met4 | 0, 70.9 to 245.3, 72.9 | the blocks' top rails |
+| vss | met4 | 0, 3.0 to 245.3, 5.0 | the core's bottom rail and the rail under the bias block |
 
 Neither strap crosses a MIM or runs beside fb or inn. Cc's top plate ends 6.6 um below the vdd
 strap and Cf's starts 3.1 um above the vss strap, and the nearest other met4 on a high-impedance net
