@@ -9,8 +9,9 @@ Wurtrim buffers a resistive bridge sensor into a sampling ADC: it takes 0.2 V to
 and drives twice that, 0.4 V to 0.9 V, into the ADC's 2 pF sampling capacitor, settling to 0.1 %
 within 80 ns. It is a two-stage Miller OTA (an LVT PMOS input pair on an LVT NMOS mirror, a cascoded
 common-source second stage with a MIM Miller capacitor and a res_high_po nulling resistor) in a
-non-inverting loop closed by a res_high_po divider of gain 2, biased by a beta multiplier with its
-own start-up. A 6-bit sign-magnitude current DAC injects into the first stage's load to trim the
+non-inverting loop closed by a res_high_po divider of gain 2 with a 0.2 pF lead capacitor across its
+top half, biased by a beta multiplier with its own start-up, which feeds the core's own vbp diode with
+40 uA. A 6-bit sign-magnitude current DAC injects into the first stage's load to trim the
 input offset. The trim pins are static levels, set once from the chip's fuses after the tester has
 found the code; the IP has no clock, no register and no other on-chip logic.
 
@@ -69,18 +70,18 @@ with the same ports; a team that wires the core to its own bias and feedback, or
 model, needs these. `make layout` draws it into `build/layout/wurtrim_core.gds` from
 `layout/wurtrim_core.tcl`; the cell is 145.0 um x 69.9 um with its origin at the lower left corner.
 Layers and label places were printed by `python3 layout/pins.py --gds build/layout/wurtrim_core.gds`
-at commit 7356ed2 (the core's GDS is the same as at a5729cb). Currents, levels and the load on vbp
-are the model cards' values (`model/wurtrim_core_cards.lib`, fitted on the extracted blocks at commit
-c678a80) at tt and at the corners named; the bias current and the unit current are from run W.
+at commit 81ec056. Currents, levels and the load on vbp are the model cards' values
+(`model/wurtrim_core_cards.lib`, fitted on the extracted blocks at commit 84433ae) at tt and at the
+corners named; the unit current is from run W.
 
 | Port | Direction | Level | Current or load | Layer | Label at x, y (um) | Edge |
 |---|---|---|---|---|---|---|
-| vdd | supply | 1.62 V to 1.98 V | 0.453 mA at tt, 0.317 mA (ss_cold) to 0.658 mA (ff_hot) | met1 | 2.00, 68.90 | top rail |
-| vss | supply | 0 V | returns the same | met1 | 2.00, 1.00 | bottom rail |
+| vdd | supply | 1.62 V to 1.98 V | 0.514 mA at tt, 0.345 mA (ss_cold) to 0.769 mA (ff_hot), the vbp diode's current included | met1 | 2.00, 68.90 | top rail |
+| vss | supply | 0 V | returns all but the vbp diode's current, which leaves through vbp | met1 | 2.00, 1.00 | bottom rail |
 | inp | input | 0.2 V to 0.45 V | gates of XM2 (w 140 l 2) | met3 | 53.00, 0.25 | bottom |
 | inn | input | follows inp (the divider's tap) | gates of XM1, as inp | met3 | 51.00, 0.25 | bottom |
-| out | output | 0.4 V to 0.9 V | drives the divider (16 kOhm) and 2 pF; XM7's source is 0.389 mA at tt, 0.271 mA (ss_cold) to 0.566 mA (ff_hot) | met3 | 0.25, 49.00 | left |
-| vbp | input | from the bias block's diode XMPA: 0.546 V at tt, 0.313 V (ss_cold) to 0.775 V (ff_hot) | no DC current (gates of XM5, XM7 and XM9); 1.01 to 1.07 pF; the bias block's 9.85 uA at tt sets it | met2 | 0.25, 62.28 | left |
+| out | output | 0.4 V to 0.9 V | drives the divider (16 kOhm) and 2 pF; XM7's source is 0.406 mA at tt, 0.272 mA (ss_cold) to 0.610 mA (ff_hot) | met3 | 0.25, 49.00 | left |
+| vbp | current sink | the core's own diode XM12: 0.540 V at tt, 0.313 V (ss_cold) to 0.761 V (ff_hot) | sink 40.7 uA at tt, 27.4 uA (ss_cold) to 60.8 uA (ff_hot) from it; 1.08 to 1.14 pF of gates on it | met2 | 0.25, 62.28 | left |
 | vbt | input | from the bias block's diode XMPT: 0.42 V (ss_cold) to 0.95 V (ff_hot) with 0.45 V in and the full-scale code (`doc/notes/vbt_reference.md`) | no DC current (gates of the DAC's unit sources); the bias block's 2 uA at tt sets it, 0.205 uA a unit (0.182 to 0.240 uA) | met2 | 144.25, 0.25 | bottom right |
 | trim5..trim0 | input | static vss or vdd | gate of one minimum inverter each | met2 | 86.20, 96.20, ... 136.20 for trim5 to trim0, at y 0.25 | bottom |
 
@@ -105,33 +106,30 @@ there.
 Every figure below names the run that made it and the netlist it was read on. "Blocks extracted"
 means each of the three drawn blocks (`wurtrim_bias`, `wurtrim_core`, `wurtrim_divider`) extracted by
 Magic with capacitance only and wired by the top netlist; "whole extraction" means the drawn top cell
-`wurtrim`, extracted flat with the straps between its blocks; "core extracted" means the core alone
-extracted, with the bias block and the divider as schematics with estimated wire loads, as in the
-releases before the bias block and the divider were drawn; "model" means the Verilog-A model of the
+`wurtrim`, extracted flat with the straps between its blocks; "model" means the Verilog-A model of the
 core (`doc/model.md`) in place of its transistors. The runs:
 
-- **W**: `signoff run signoff/wurtrim.toml`, whole, at commit a5729cb: every row at the five corners
+- **W**: `signoff run signoff/wurtrim.toml`, whole, at commit 81ec056: every row at the five corners
   of the specification (tt 1.8 V 27 C; ss_cold and ss_hot 1.62 V at -40 C and 105 C, resistors and
   capacitors high; ff_cold and ff_hot 1.98 V at -40 C and 105 C, low), the trim rows over 30 fixed-seed
   mismatch samples at tt, ss_hot and ff_cold, each read at 1.62 V and 1.98 V and at -40 C and 105 C
-  after a trim at 27 C and 1.8 V. Blocks extracted.
-- **T**: `signoff run signoff/wurtrim_top.toml` at commit a5729cb: DRC, LVS and extraction of the
+  after a trim at 27 C and 1.8 V. Blocks extracted. Its model row comes from M.
+- **M**: `signoff sim signoff/wurtrim.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot` at commit
+  84433ae, the model of the committed cards. Model against the extracted core.
+- **T**: `signoff run signoff/wurtrim_top.toml` at commit 81ec056: DRC, LVS and extraction of the
   whole IP, the truth of its LEF, and the settling row at the five corners. Whole extraction.
 - **B**, **D**, **C**: `signoff run` on `signoff/wurtrim_bias.toml`, `signoff/wurtrim_divider.toml` and
-  `signoff/wurtrim_core.toml` at commit a5729cb: each block's DRC, LVS and extraction, with its own
-  row (the bias current at the five corners, the divider's ratio over 30 mismatch samples at tt, the
-  core's phase margin fed by the bias block's and the divider's schematics).
-- **S**: `signoff sim signoff/wurtrim.toml trim --corner tt --samples 300` (the recipe of
-  `make trim-samples`) at commit c678a80. Blocks extracted. Recorded in `doc/trim_samples.md`.
-- **R**: `make model-records` at commit a330fd0: the model fitted at tt, over all 64 trim codes and a
-  100-step train. Model, with the blocks extracted at twelve codes.
-- **X**: `make crossings` at commit e3f0be1: six crossings of process, supply, temperature and
-  passives (`doc/crossings.md`). Blocks extracted.
+  `signoff/wurtrim_core.toml` at commit 81ec056: each block's DRC, LVS and extraction, with its own
+  rows (the bias current and the bias loop's margin at the five corners, the divider's ratio over 30
+  mismatch samples at tt, the core's phase margin with the drawn bias block and divider).
 - **P**: `signoff sim signoff/wurtrim.toml supply --corner tt,ss_cold,ss_hot,ff_cold,ff_hot` at commit
-  9668394: the whole IP's supply current at every corner. Blocks extracted.
+  e99ef66: the whole IP's supply current at every corner. Blocks extracted.
+- **S**, **R**, **X**: `make trim-samples` (300 mismatch samples at tt, `doc/trim_samples.md`),
+  `make model-records` (the model over all 64 trim codes and a 100-step train) and `make crossings`
+  (six crossings of process, supply, temperature and passives, `doc/crossings.md`), at commit ada5084.
 
-Commits a5729cb to 9668394 hold the same circuits, layouts and benches; the later ones changed
-documents, the model's cards and example, and the drawing helpers (every GDS unchanged).
+Commits 81ec056 to e99ef66 hold the same circuits and layouts; the later ones changed the model, its
+cards, the tester's screen and documents.
 
 ## Electrical characteristics
 
@@ -140,41 +138,47 @@ maximum are over the five corners of run W (the corner named); typical is tt.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Run, netlist |
 |---|---|---|---|---|---|---|---|
-| Settling to 0.1 %, rising | 0.4 V to 0.9 V output step | 24.3 (ff_hot) | 46.0 | 66.8 (ss_cold) | ns | 80 max | W, blocks extracted |
-| Settling to 0.1 %, falling | 0.9 V to 0.4 V | 29.6 (ff_hot) | 42.8 | 59.8 (ss_cold) | ns | 80 max | W, blocks extracted |
-| Settling to 0.1 %, either edge | same, the whole IP as drawn | 24.2 (ff_hot) | 42.6 to 45.8 | 66.6 (ss_cold) | ns | 80 max | T, whole extraction |
-| Overshoot, rising step | past the final value | 0.11 (ss_hot) | 0.16 | 0.33 (ff_hot) | mV | | W, blocks extracted |
-| Undershoot, falling step | past the final value | 0.09 (ss_hot) | 0.13 | 27.8 (ff_hot) | mV | | W, blocks extracted |
-| Steepest slope, rising | on the settling step | 34.3 (ss_cold) | 51.7 | 73.5 (ff_hot) | V/us | | W (model bench), blocks extracted |
-| Steepest slope, falling | on the settling step | 38.1 (ss_cold) | 52.4 | 69.1 (ff_hot) | V/us | | W (model bench), blocks extracted |
-| Loop phase margin | gain 2, 2 pF, 0.4 V and 0.9 V out | 61.9 (ff_hot) | 70.4 to 70.8 | 76.9 (ss_cold) | deg | 55 min | W, blocks extracted |
-| Loop crossover | same | 15.9 (ss_cold) | 20.1 to 20.9 | 28.4 (ff_cold) | MHz | | W, blocks extracted |
-| Open-loop DC gain | lowest of 0.4, 0.65 and 0.9 V out | 70.0 (ff_hot) | 71.4 | 71.4 (ff_cold) | dB | 65 min | W, blocks extracted |
-| Open-loop DC gain at 1.62 V | ff_hot, 0.2 V in | | 67.5 | | dB | 65 min | W, blocks extracted |
-| Feedback ratio fb/vout (gain 1/ratio) | over 30 mismatch samples at each of tt, ss_hot and ff_cold | 0.49865 | | 0.50138 | V/V | | W, blocks extracted |
+| Settling to 0.1 %, rising | 0.4 V to 0.9 V output step | 31.6 (ff_cold) | 35.5 | 61.7 (ss_cold) | ns | 80 max | W, blocks extracted |
+| Settling to 0.1 %, falling | 0.9 V to 0.4 V | 29.3 (ff_hot) | 34.2 | 55.8 (ss_cold) | ns | 80 max | W, blocks extracted |
+| Settling to 0.1 %, either edge | same, the whole IP as drawn | 29.8 | | 61.3 (ss_cold) | ns | 80 max | T, whole extraction |
+| Settling to 0.1 %, full-scale trim codes | magnitude 31 of either sign, input moved by the code's offset | 27.8 (tt) | 27.8 to 40.2 | 69.1 (ss_cold, sign 0, rising) | ns | 80 max | W, blocks extracted |
+| Overshoot, rising step | past the final value | 0.00 (ss_cold) | 0.08 | 6.3 (ff_hot) | mV | | W, blocks extracted |
+| Undershoot, falling step | past the final value | 0.00 (ss_cold) | 0.62 | 24.0 (ff_hot) | mV | | W, blocks extracted |
+| Overload recovery to 0.5 mV | input held at 0.9 V for 300 ns, output at its rail, then 0.325 V | 43.6 (ff_cold) | 69.0 | 106.3 (ss_cold) | ns | 100 max (the project's), missed | W, blocks extracted |
+| Steepest slope, rising | on the settling step | 31.9 (ss_cold) | 51.1 | 75.0 (ff_hot) | V/us | | M (transistors), blocks extracted |
+| Steepest slope, falling | on the settling step | 35.0 (ss_cold) | 51.6 | 71.1 (ff_hot) | V/us | | M (transistors), blocks extracted |
+| Loop phase margin | gain 2, 2 pF, 0.4 V and 0.9 V out | 63.7 (ff_hot) | 71.9 to 72.5 | 78.3 (ss_cold) | deg | 55 min | W, blocks extracted |
+| Loop gain margin | same | 11.2 (ff_hot) | 12.0 to 12.1 | 12.9 (ss_cold) | dB | 10 min (the project's) | W, blocks extracted |
+| Loop crossover | same | 16.3 (ss_cold) | 21.1 to 21.8 | 29.8 (ff_cold) | MHz | | W, blocks extracted |
+| Open-loop DC gain | lowest of 0.4, 0.65 and 0.9 V out | 69.4 (ff_hot) | 71.7 | 71.9 (ff_cold) | dB | 65 min | W, blocks extracted |
+| Open-loop DC gain at 1.62 V | ff_hot, 0.2 V in | | 67.0 | | dB | 65 min | W, blocks extracted |
+| Feedback ratio from the tester's gain reading | over 30 mismatch samples at each of tt, ss_hot and ff_cold | 0.4988 | | 0.5015 | V/V | 0.5 within 0.6 % (the tester's screen) | W, blocks extracted |
 | Divider ratio error, Rtop/Rbottom - 1 | 30 mismatch samples at tt, 3 sigma of the magnitude | | | 0.61 | % | 1.2 max (the project's) | D, divider extracted |
-| Input offset before trim | at 27 C, 1.8 V, 30 samples a corner | -2.64 (ff_cold) | | 2.89 (ss_hot) | mV | | W, blocks extracted |
-| Input offset after trim, at 0.325 V in | over mismatch, 1.62 to 1.98 V, -40 to 105 C | | | 0.47 (ss_hot, -40 C, 1.98 V) | mV, magnitude | 1.5 max | W, blocks extracted |
-| Input offset after trim, at 0.2 V in | same, signed | -0.46 (tt) | | 0.68 (ff_cold) | mV | | W, blocks extracted |
-| Input offset after trim, at 0.45 V in | same, signed | -0.78 (tt) | | 0.59 (ss_hot) | mV | | W, blocks extracted |
-| Trim range left over the untrimmed offset | same | 14.69 (ff_cold) | 14.85 | | mV | 0 min | W, blocks extracted |
-| Trim full scale, each sign | no mismatch | 17.97 (ff_cold) | 18.6 to 18.8 | 19.43 (ss_cold) | mV | 15 min | W, blocks extracted |
-| Trim LSB | over 30 samples a corner | 0.563 (ff_cold) | 0.60 | 0.659 (ss_hot) | mV | | W, blocks extracted |
-| Supply current, the whole IP | from a transient, 0.325 V in | 0.332 (ss_cold) | 0.472 | 0.684 (ff_hot) | mA | 1.2 max at tt | W (tt), P (the other corners), blocks extracted |
-| Core supply current | the core alone, by corner | 0.317 (ss_cold) | 0.453 | 0.658 (ff_hot) | mA | | W (model bench), blocks extracted |
+| Input offset before trim | at 27 C, 1.8 V, 30 samples a corner | -2.77 | | 4.94 | mV | | W, blocks extracted |
+| Input offset after trim, at 0.325 V in | over mismatch, 1.62 to 1.98 V, -40 to 105 C | | | 0.41 (ss_hot, -40 C, 1.62 V) | mV, magnitude | 1.5 max | W, blocks extracted |
+| Input offset after trim, at 0.2 V in | same, signed | -0.52 | | 0.62 | mV | | W, blocks extracted |
+| Input offset after trim, at 0.45 V in | same, signed | -0.62 | | 0.58 | mV | | W, blocks extracted |
+| Trim range left over the untrimmed offset | same | 11.4 (ff_cold) | | | mV | 0 min | W, blocks extracted |
+| Trim full scale, each sign | no mismatch | 17.19 (ff_cold) | 18.0 to 18.2 | 19.40 (ss_cold) | mV | 15 min | W, blocks extracted |
+| Trim LSB | over 30 samples a corner | 0.542 | 0.60 | 0.639 | mV | | W, blocks extracted |
+| Supply current, the whole IP | from a transient, 0.325 V in | 0.360 (ss_cold) | 0.533 | 0.795 (ff_hot) | mA | 1.2 max at tt | W (tt), P (the other corners), blocks extracted |
+| Core supply current | the core alone, by corner, the 40 uA of its vbp diode included | 0.345 (ss_cold) | 0.514 | 0.769 (ff_hot) | mA | | M, blocks extracted |
 | Bias start-up | bias within 2 % after a 10 us supply ramp ends | | 0 | 0 | us | 2 max | W, blocks extracted |
-| Bias current after start-up | through a copy of the vbp reference | 6.88 (ss_cold) | 9.85 | 14.31 (ff_hot) | uA | 5.5 to 17 | W and B, bias extracted |
+| Bias current after start-up | through a w 4 copy of vbp | 6.90 (ss_cold) | 10.3 | 15.4 (ff_hot) | uA | 5.5 to 17 | W and B, bias extracted |
 | Trim reference after start-up | through one DAC unit | 0.182 (ss_hot) | 0.205 | 0.240 (ff_cold) | uA | 0.15 to 0.29 | W, blocks extracted |
-| Input noise density at 1 MHz | source resistor excluded | 14.5 (ff_cold) | 18.9 | 23.0 (ss_hot) | nV/rtHz | 15 max, stretch | W, blocks extracted |
-| Supply rejection at 1 MHz | input-referred: signal gain over supply gain | 40.7 (ss_hot) | 42.7 | 45.0 (ff_cold) | dB | 40 min, stretch | W, blocks extracted |
-| Supply rejection at 1 MHz | output-referred: the supply's gain to vout | 34.6 (ss_hot) | 36.7 | 39.0 (ff_cold) | dB | | W, blocks extracted |
+| Bias block's Vsg/R loop, phase margin | Tian's probe at XMB's gate, in the whole IP | 75.8 (ff_hot) | 82.6 | 87.0 (ss_cold) | deg | 55 min (the project's) | B, bias extracted |
+| Input noise density at 1 MHz | source resistor excluded | 14.3 (ff_cold) | 18.7 | 22.9 (ss_hot) | nV/rtHz | 15 max, stretch | W, blocks extracted |
+| Supply rejection at 1 MHz | input-referred: signal gain over supply gain | 41.0 (ss_hot) | 43.0 | 45.4 (ff_cold) | dB | 40 min, stretch | W, blocks extracted |
+| Supply rejection at 1 MHz | output-referred: the supply's gain to vout | 35.0 (ss_hot) | 37.0 | 39.3 (ff_cold) | dB | | W, blocks extracted |
+| Model settling against the transistors | both edges | 0.3 (ff_cold, falling) | 6.1, 13.4 | 13.4 (tt, falling) | % | 15 max | M, model against the extracted core |
 
-The noise row is the specification's stretch row and is not met; it gates nothing. The supply
-rejection follows op-amp datasheets: the gain from vin to vout over the gain from vdd to vout, both in
-the same closed loop at 1 MHz, so it is the output-referred figure plus the closed-loop gain of 2
-(6.0 dB). Supply current is the specification's row at tt alone; the worst over every corner and
-crossing is 0.684 mA, at ff_hot with 1.98 V (run P); the worst crossing of run X is 0.654 mA, at
-ff_hot with 1.62 V.
+The noise row is the specification's stretch row and is not met; it gates nothing. The overload
+recovery is the project's own row and is missed at ss_cold after three recorded attempts
+(`doc/notes/overload_recovery.md`); it stands in `signoff/pending`. The supply rejection follows
+op-amp datasheets: the gain from vin to vout over the gain from vdd to vout, both in the same closed
+loop at 1 MHz, so it is the output-referred figure plus the closed-loop gain of 2 (6.0 dB). Supply
+current is the specification's row at tt alone; the worst over every corner is 0.795 mA, at ff_hot
+with 1.98 V (run P).
 
 ## Curves
 
@@ -256,29 +260,31 @@ temperature (run S).
 
 ## Application notes
 
-- **Source.** Each input gate presents 0.70 to 0.92 pF with the other nets held (the model bench's
-  admittances at commit b53bd39; the core is unchanged since). In the loop
-  the tail follows the inputs, so the source sees mostly the gate-to-well part, 0.27 to 0.38 pF (the
-  model's cgb_pair at the five corners). Sources above 1 kOhm were not simulated.
+- **Source.** Each input gate presents 0.70 to 0.94 pF with the other nets held (the model bench's
+  admittances of run M). In the loop the tail follows the inputs, so the source sees mostly the
+  gate-to-well part, 0.27 to 0.38 pF (the model's cgb_pair at the five corners), and more as a device
+  turns off. Sources above 1 kOhm were not simulated.
 - **Load.** The rows hold with 2 pF at vout; other loads were not simulated. The divider
-  (2 x 8 kOhm) is inside the IP and is the output's only DC load, so an external DC load would lower
-  the open-loop gain, whose lowest figure is 67.5 dB at ff_hot and 1.62 V (run W) against the 65 dB
-  row. The phase margin with 2 pF is 61.9 degrees at its worst (ff_hot, run W); a larger load
-  capacitance lowers the second pole and with it the margin.
-- **Supply.** Supply rejection is 40.7 to 45.0 dB input-referred at 1 MHz (run W), so the supply
-  should be quiet during the ADC's sampling; the current draw is static (0.47 mA at tt).
-- **Bias nets.** vbp and vbt are high-impedance references. The output's swing kicks vbp by a few mV
-  through XM7, which recovers over tens of ns (`doc/notes/bias_net_decoupling.md`); do not load them
-  or run fast nets beside them.
+  (2 x 8 kOhm, with 0.2 pF across its top half) is inside the IP and is the output's only DC load, so an
+  external DC load would lower the open-loop gain, whose lowest figure is 67.0 dB at ff_hot and 1.62 V
+  (run W) against the 65 dB row. The phase margin with 2 pF is 63.7 degrees and the gain margin 11.2 dB
+  at their worst (ff_hot, run W); a larger load capacitance lowers the second pole and both margins.
+- **Supply.** Supply rejection is 41.0 to 45.4 dB input-referred at 1 MHz (run W), so the supply
+  should be quiet during the ADC's sampling; the current draw is static (0.53 mA at tt).
+- **Bias nets.** vbt is a high-impedance reference. vbp is the core's own 40 uA diode, stiff enough
+  that the output's swing kicks it by 8 to 25 mV only during an overload and it recovers within a few
+  ns (`doc/notes/overload_recovery.md`). Do not load either or run fast nets beside them.
 - **Trim pins.** Tie them to static levels (fuses or a register outside the IP); they are read
   continuously and are not latched. Changing the code moves the offset by up to 19 mV.
-- **Settling margin.** The slowest corner, ss_cold with 1.62 V, settles in 66.8 ns of the 80 ns with
-  the blocks extracted (run W) and in 66.6 ns on the whole extraction (run T); no crossing of run X
-  took longer.
+- **Settling margin.** The slowest corner, ss_cold with 1.62 V, settles in 61.7 ns of the 80 ns with
+  the blocks extracted (run W) and in 61.3 ns on the whole extraction (run T); at the full-scale trim
+  codes it takes 69.1 ns.
+- **Overload.** After the input has been driven beyond the range, the output is back within 0.5 mV
+  in 44 to 69 ns at most corners and in 106 ns at ss_cold (run W), above the project's 100 ns.
 - **Model.** `model/wurtrim_core.va` can stand for the core in system simulation, with the card of
   each corner in `model/wurtrim_core_cards.lib` and `model/example.sp` as the instance to copy. Its
-  settling time is within 7.8 % of the transistors' at every corner and its phase margin within 1.9
-  degrees (run W, `doc/model.md`).
+  settling time is within 13.4 % of the transistors' at every corner and its phase margin within 1.9
+  degrees (run M, `doc/model.md`).
 
 ## Layout
 

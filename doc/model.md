@@ -16,7 +16,8 @@ saturation as the cascode node falls, and the output's swing kicking the bias re
 
 The model has the core's own nets: the pair's common source `tail`, the mirror diode `n1`, the first
 stage's output `n2`, `nz` between Rz and Cc, the cascode node `cas` and the cascode gate `vcn`, and
-four lag states. vbp is a port: the tail current and XM7's current follow it, and the output couples
+four lag states. vbp is a port with the core's own diode XM12 on it, linear about its operating point,
+which the bias block's sink feeds: the tail current and XM7's current follow it, and the output couples
 back into it, so a bias block in the loop sees the core as it would see the transistors. vbt only sets
 the DAC, whose effect is the offset.
 
@@ -27,15 +28,15 @@ the DAC, whose effect is the offset.
 | Laws | F(v) = is ln(1 + exp((v - vth) / 2 nu))^2, weak to strong inversion | `is_*`, `vth_*`, `nu_*` |
 | Tail and XM7 | i_tail (1 - tanh(gm_tail (V(vbp) - vbp0) / i_tail)), and the same for i_source | `i_tail`, `gm_tail`, `i_source`, `gm_source`, `vbp0` |
 | Input pair | each side F(vsg + eta (V(tail) - vdd)), the control lagged by tau_pair, from tail into n1 or n2 | `*_pair`, `eta_pair`, `tau_pair` |
-| Pair gate charge | gate to tail cgs_pair sigmoid((x - cgs_centre) / cgs_width), x the device's inversion; gate to drain cgd_pair, gate to n-well cgb_pair | `cgs_pair`, `cgs_centre`, `cgs_width`, `cgd_pair`, `cgb_pair`, `c_inputs`, `c_tail` |
+| Pair gate charge | gate to tail cgs_pair sigmoid((x - cgs_centre) / cgs_width), x the device's inversion; gate to drain cgd_pair; gate to n-well cgb_pair + cgb_inversion (cgb_share - sigmoid) below the operating point's inversion and cgb_pair above it | `cgs_pair`, `cgs_centre`, `cgs_width`, `cgd_pair`, `cgb_pair`, `cgb_inversion`, `cgb_share`, `c_inputs`, `c_tail` |
 | Mirror | XM3 = F(V(n1)); XM4 = ratio_mirror F(V(n1) lagged by tau_mirror) plus g_n2 V(n2, n1) | `*_mirror`, `g_n2`, `c_n1`, `c_n1n2`, `c_n2` |
 | Miller | Rz from n2 to nz, Cc from nz to out | `rz`, `cc`, `c_nz` |
 | XM6 | [F(V(n2)) - F(V(n2) - n_stage V(cas))] (1 + lambda_stage (V(cas) - cas0)), V(n2) lagged by tau_stage | `*_stage`, `n_stage`, `lambda_stage`, `tau_stage`, `c_n2cas`, `c_cas` |
 | XM8 | F(V(vcn) - (1 + eta_cascode) V(cas)) - F(V(vcn) - (1 + eta_cascode) V(out)), plus g_cascode | `*_cascode`, `g_cascode`, `c_vcncas`, `c_outvcn`, `c_outcas` |
 | Output | XM7's conductance and the output's own capacitance; XM7's gate-drain charge to vbp | `g_out`, `c_out`, `c_outvbp`, `cx_outvbp`, `vout0` |
 | Cascode gate | g_vcn (V(vcn) - vcn0) + gm_vcn (V(vbp) - vbp0) | `g_vcn`, `gm_vcn`, `c_vcn`, `vcn0` |
-| Bias reference | the gates of XM5, XM7 and XM9 to vdd | `c_vbp` |
-| Supply | iq less the tail and XM7's currents, which the model draws from vdd itself | `iq` |
+| Bias reference | XM12: i_vbp + g_vbp (V(vdd, vbp) - vsg_vbp0) from vdd into vbp; the gates of XM5, XM7, XM9 and XM12 to vdd | `i_vbp`, `g_vbp`, `vsg_vbp0`, `c_vbp` |
+| Supply | iq less the tail's, XM7's and XM12's currents, which the model draws from vdd itself | `iq` |
 
 Every current source, the pair and XM4 fade out as the voltage across them falls to a few `vknee`
 (20 mV), and the reverse terms of XM6 and XM8 see no drain below their source. Without that the model
@@ -62,7 +63,8 @@ and the divider schematic). Nothing is read from a step.
     exactly through the operating point's current and slope, with nu chosen to follow the sweep.
   - A copy with the pair switched (inp 0.3 V high) gives the gate-to-tail capacitance of an idle
     device and of one carrying the whole tail current, which with the operating point's set the
-    sigmoid of `cgs_pair`. At the cold corners the three capacitances do not bend over, so the ceiling
+    sigmoid of `cgs_pair`, and the idle gate's whole capacitance, whose gate-to-well part sets
+    `cgb_inversion` (the well takes over the channel's charge as a device turns off). At the cold corners the three capacitances do not bend over, so the ceiling
     stops at its search limit (about 0.5 nF) and the law is an exponential over the range the pair
     covers.
 - The model's own closed loop is then read once at DC, and `vos0` and the LSBs are moved by what it
@@ -81,22 +83,22 @@ an admittance matrix stamped from known values.
 
 ## How well it agrees
 
-From the whole run `signoff run signoff/wurtrim.toml` at commit a5729cb (model bench, with the core,
-the bias block and the divider each extracted):
+From `signoff sim signoff/wurtrim.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot` at commit
+84433ae (run M of the datasheet; the core, the bias block and the divider each extracted):
 
-| Corner | Settling, transistors / model, rising | Settling, transistors / model, falling | Error, rising / falling | Phase margin at 0.2 / 0.45 V in, transistors; model |
-|---|---|---|---|---|
-| tt | 46.0 / 46.7 ns | 42.8 / 43.7 ns | 1.5 % / 2.2 % | 70.8 / 70.4; 71.9 / 70.9 deg |
-| ss_cold | 66.8 / 66.8 ns | 59.8 / 61.9 ns | 0.1 % / 3.6 % | 76.9 / 76.0; 77.5 / 76.2 deg |
-| ss_hot | 60.5 / 61.8 ns | 55.6 / 58.6 ns | 2.2 % / 5.5 % | 74.0 / 73.8; 75.3 / 74.6 deg |
-| ff_cold | 31.7 / 32.2 ns | 35.0 / 34.1 ns | 1.8 % / 2.5 % | 65.1 / 64.7; 66.3 / 64.9 deg |
-| ff_hot | 24.3 / 26.2 ns | 29.6 / 29.3 ns | 7.8 % / 1.1 % | 61.9 / 62.2; 63.8 / 63.1 deg |
+| Corner | Error, rising / falling | Phase margin difference at 0.2 / 0.45 V in |
+|---|---|---|
+| tt | 6.1 % / 13.4 % | 1.0 / 0.6 deg |
+| ss_cold | 1.2 % / 3.1 % | 0.5 / 0.3 deg |
+| ss_hot | 5.4 % / 10.0 % | 1.2 / 0.9 deg |
+| ff_cold | 7.0 % / 0.3 % | 1.0 / 0.2 deg |
+| ff_hot | 2.3 % / 3.2 % | 1.9 / 0.9 deg |
 
-The row `model_settling` (15 % at most) is met at every corner. The worst edge, ff_hot rising, is also
-the most fragile: there the transistors overshoot by 0.33 mV (the settling bench in the same run),
-0.17 mV inside the 0.5 mV band, and a model that overshoots a little more settles several ns later.
-The phase margins agree within 1.9 degrees. The DC loop gains agreed within 0.1 dB on the state that landed in commit dfad63b
-(65.87 and 65.82 dB at tt), with the bias block and the divider as schematics.
+The row `model_settling` (15 % at most) is met at every corner, with little room at tt on the falling
+edge. The loop's retune (the divider's lead Cf, a lower Rz) left the transistors' step less damped,
+with overshoots near the 0.5 mV band's edge, and the model then missed by up to 22 %; two more
+attempts and 1.2 pF of Cc brought it back (`doc/notes/model_settling.md`). The phase margins agree
+within 1.9 degrees.
 
 ## Using the model without signoff
 
@@ -105,8 +107,8 @@ The phase margins agree within 1.9 degrees. The DC loop gains agreed within 0.1 
 the five corners and then `python3 -m wurtrim.cards`. `model/example.sp` shows how to put a card in
 place of the core's subcircuit: it loads the compiled model, defines `wurtrim_core` as one instance
 of the card and runs the settling step with the bias block and the divider as transistors.
-`make model-example` runs it at tt (46.9 ns on the cards of commit c678a80, against 46.7 ns for the
-model on the bench that fitted it, whose blocks are extracted where the example's are schematics). A card holds
+`make model-example` runs it at tt on the committed cards (its settling time is tested to lie between
+20 and 80 ns by `tests/test_model_cards.py`). A card holds
 at its own corner's process, supply and temperature only, and carries no mismatch.
 
 ## Records on the model (`make model-records`)
