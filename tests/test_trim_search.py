@@ -108,18 +108,18 @@ def test_a_trimmed_part_within_every_screen_passes():
     assert trim.verdict(part()) == []
 
 
-@pytest.mark.parametrize("trimmed_mv, rejected", [(0.75, False), (0.77, True), (-0.77, True)])
+@pytest.mark.parametrize("trimmed_mv, rejected", [(0.71, False), (0.73, True), (-0.73, True)])
 def test_screening_limit_leaves_room_for_the_drift(trimmed_mv, rejected):
-    # a 4 mV correction leaves 1.5 - 0.5 - 0.06 x 4 = 0.76 mV at trim
+    # a 4 mV correction leaves 1.5 - 0.5 - 0.07 x 4 = 0.72 mV at trim
     sample = part(trimmed_mv=trimmed_mv, untrimmed_mv=trimmed_mv + 4.0 if trimmed_mv > 0 else trimmed_mv - 4.0)
-    assert sample.screening_limit_mv == pytest.approx(0.76)
+    assert sample.screening_limit_mv == pytest.approx(0.72)
     reasons = trim.verdict(sample)
     assert bool(reasons) is rejected
     assert all("screening limit" in reason for reason in reasons)
 
 
 def test_a_larger_correction_leaves_less_room():
-    # 12 mV of correction leaves 0.28 mV, so the same 0.5 mV reading that passes at 4 mV is rejected
+    # 12 mV of correction leaves 0.16 mV, so the same 0.5 mV reading that passes at 4 mV is rejected
     assert trim.verdict(part(trimmed_mv=0.5, untrimmed_mv=4.5)) == []
     assert trim.verdict(part(trimmed_mv=0.5, untrimmed_mv=12.5, magnitude=20))
 

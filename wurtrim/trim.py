@@ -24,11 +24,11 @@ LEAST_SUPPLY_CURRENT = 50e-6
 # Screening. After trim the offset must stay within the specification's 1.5 mV at every supply and
 # temperature, so the reading at trim may use only what the drift leaves of it: 0.5 mV for the
 # amplifier's own drift, the supply and the change of gain (0.3, 0.06 and 0.15 mV in the residual
-# budget), and 6 % of the correction for the DAC's drift over supply and temperature (-5.9 % to +4.5 %
-# over the trim row's samples at tt, ss_hot and ff_cold).
+# budget), and 7 % of the correction for the DAC's drift over supply and temperature (-6.1 % to +6.8 %
+# over 300 samples at tt).
 OFFSET_LIMIT_MV = 1.5
 DRIFT_FLOOR_MV = 0.5
-DRIFT_SHARE = 0.06
+DRIFT_SHARE = 0.07
 # The gain is read from two inputs at the trimmed code. Its feedback ratio may miss 0.5 by half the
 # divider's ratio tolerance (1.2 % of Rtop / Rbottom at 3 sigma).
 GAIN_INPUTS = (0.2, 0.45)

@@ -240,7 +240,7 @@ ends of supply and temperature.
 
 | Reject | Limit | Why |
 |---|---|---|
-| The trimmed reading | above 1.0 mV less 6 % of the correction (0.76 mV for a 4 mV correction) | after trim the offset must stay within the specification's 1.5 mV at every supply and temperature; 0.5 mV is kept for the amplifier's own drift, the supply and the change of gain, and 6 % of the correction for the DAC's drift over supply and temperature (at most 5.9 % in the trim row of run W) |
+| The trimmed reading | above 1.0 mV less 7 % of the correction (0.72 mV for a 4 mV correction) | after trim the offset must stay within the specification's 1.5 mV at every supply and temperature; 0.5 mV is kept for the amplifier's own drift, the supply and the change of gain, and 7 % of the correction for the DAC's drift over supply and temperature (at most 6.8 % over the 300 samples of run S) |
 | The code | magnitude 31 of either sign | a full-scale code means the offset may lie beyond the trim range |
 | The feedback ratio | more than 0.6 % from 0.5 | half the divider's ratio tolerance (1.2 % of Rtop / Rbottom at 3 sigma), so an open, shorted or mismatched divider is caught |
 
