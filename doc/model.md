@@ -119,15 +119,14 @@ at its own corner's process, supply and temperature only, and carries no mismatc
 codes) and `build/model/records/step_train.csv` (a fixed-seed train of 100 input steps between 0.2 V
 and 0.45 V, 300 ns apart, with the time each takes to settle into a 0.5 mV band).
 
-From `make model-records` at commit a330fd0 (the model fitted at tt, with the bias block, the core and
+From `make model-records` at commit ada5084 (the model fitted at tt, with the bias block, the core and
 the divider each extracted):
 
-- Offset over all 64 codes: from -18.29 mV (sign 0, magnitude 31) to +19.13 mV (sign 1, magnitude 31),
+- Offset over all 64 codes: from -17.67 mV (sign 0, magnitude 31) to +18.53 mV (sign 1, magnitude 31),
   +0.52 mV at magnitude 0 of either sign. At the twelve codes read on the extracted core as well
-  (magnitudes 0, 4, 8, 16, 24 and 31 of each sign) the model is within 0.036 mV of the transistors;
-  the model's steps are equal by construction, so that 0.036 mV is the largest deviation of the drawn
+  (magnitudes 0, 4, 8, 16, 24 and 31 of each sign) the model is within 0.032 mV of the transistors;
+  the model's steps are equal by construction, so that 0.032 mV is the largest deviation of the drawn
   DAC from a straight line through its end points at those codes.
-- Step train: 100 steps from 1.6 mV to 0.465 V at the output, each settling into the 0.5 mV band in
-  7.7 to 43.8 ns (median 37.2 ns); the four steps over 0.4 V take 41.7 to 43.8 ns. These are the
-  model's times, which at tt read 1.5 % long of the transistors' on the rising edge and 2.2 % long on
-  the falling one.
+- Step train: 100 steps from a few mV to 0.465 V at the output, each settling into the 0.5 mV band in
+  8.1 to 35.2 ns (median 28.0 ns); the slowest is a 0.406 V step. These are the model's times, which
+  at tt read 6.1 % off the transistors' on the rising edge and 13.4 % on the falling one (run M).
