@@ -267,8 +267,8 @@ run that covers it.
        did not carry. The kit's Pelgrom figure predicts delta of 1.04 % at 3 sigma.
      - medium
      - Each resistor is four units interleaved with the other's (D A B B A B A A B D), and the
-       project's row ``divider_ratio`` holds 3 sigma of |delta| under 1.2 %, which keeps the term under
-       0.75 mV, half of the trimmed-offset row.
+       project's row ``divider_ratio`` holds the mean plus three standard deviations of |delta| under
+       1.2 %, which keeps the term under 0.75 mV, half of the trimmed-offset row.
      - ``divider_ratio`` in ``signoff run signoff/wurtrim_divider.toml`` (0.61 %); the trimmed offset
        at 0.2 V and 0.45 V in the trim row of ``signoff/wurtrim.toml``.
    * - R34

@@ -30,7 +30,7 @@ OFFSET_LIMIT_MV = 1.5
 DRIFT_FLOOR_MV = 0.5
 DRIFT_SHARE = 0.07
 # The gain is read from two inputs at the trimmed code. Its feedback ratio may miss 0.5 by half the
-# divider's ratio tolerance (1.2 % of Rtop / Rbottom at 3 sigma).
+# divider's ratio tolerance (the project's 1.2 % on Rtop / Rbottom - 1).
 GAIN_INPUTS = (0.2, 0.45)
 FEEDBACK_RATIO = 0.5
 RATIO_TOLERANCE = 0.006

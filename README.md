@@ -61,7 +61,7 @@ extracted core.
 | Noise at 1 MHz (stretch) | 15 nV/rtHz max | 22.9 nV/rtHz (ss_hot) | 18.7 nV/rtHz | `wurtrim.toml` | blocks extracted | missed, stretch |
 | PSRR at 1 MHz, input-referred (stretch) | 40 dB min | 41.0 dB (ss_hot) | 43.0 dB | `wurtrim.toml` | blocks extracted | met, stretch |
 | Core: phase margin with the drawn bias block and divider (the project's row) | 55 deg min | 63.7 deg (ff_hot) | 71.9 deg | `wurtrim_core.toml` | all three blocks extracted | met |
-| Divider alone: ratio error, 3 sigma of 30 samples at tt (the project's row) | 1.2 % max | 0.61 % | | `wurtrim_divider.toml` | divider extracted | met |
+| Divider alone: ratio error, mean plus three standard deviations of the magnitude (about 2.6 sigma of Rtop/Rbottom - 1) over 30 samples at tt (the project's row) | 1.2 % max | 0.61 % | | `wurtrim_divider.toml` | divider extracted | met |
 | Each block and the whole IP: DRC in Magic's full rules and the kit's KLayout deck, LVS | 0 errors, match | 0 errors, match | | each of the five | layout | met; antenna and density rules are not run |
 | Whole IP: LEF abstract true of its layout | true | true | | `wurtrim_top.toml` | layout and LEF | met |
 

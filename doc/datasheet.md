@@ -43,7 +43,7 @@ from run W, and the supply current at the other corners from run P.
 |---|---|---|---|---|---|
 | vdd | inout, power | 1.62 V to 1.98 V | 0.533 mA at tt, 0.360 mA (ss_cold) to 0.795 mA (ff_hot) | met4 | 0.00, 70.90, 245.30, 72.90 |
 | vss | inout, ground | 0 V | returns the same | met4 | 0.00, 3.00, 245.30, 5.00 |
-| vin | input, analog | 0.2 V to 0.45 V | gate only, 0.27 to 0.38 pF in the loop | met3 | 153.15, 0.00, 153.45, 0.50 |
+| vin | input, analog | 0.2 V to 0.45 V | gate only; 0.27 to 0.38 pF is its gate-to-well part alone, and in the loop the gate-to-drain and wiring capacitance add to it | met3 | 153.15, 0.00, 153.45, 0.50 |
 | vout | output, analog | 0.4 V to 0.9 V | drives the inner divider (16 kOhm with 0.2 pF across its top half) and up to 2 pF | met3 | 99.30, 0.00, 99.70, 0.50 |
 | trim5 | input, signal | static vss or vdd | gate of one minimum inverter | met2 | 186.36, 0.00, 186.64, 0.50 |
 | trim4 | input, signal | same | same | met2 | 196.36, 0.00, 196.64, 0.50 |
@@ -153,7 +153,7 @@ maximum are over the five corners of run W (the corner named); typical is tt.
 | Open-loop DC gain | lowest of 0.4, 0.65 and 0.9 V out | 69.4 (ff_hot) | 71.7 | 71.9 (ff_cold) | dB | 65 min | W, blocks extracted |
 | Open-loop DC gain at 1.62 V | ff_hot, 0.2 V in | | 67.0 | | dB | 65 min | W, blocks extracted |
 | Feedback ratio from the tester's gain reading | over 30 mismatch samples at each of tt, ss_hot and ff_cold | 0.4988 | | 0.5015 | V/V | 0.5 within 0.6 % (the tester's screen) | W, blocks extracted |
-| Divider ratio error, Rtop/Rbottom - 1 | 30 mismatch samples at tt, 3 sigma of the magnitude | | | 0.61 | % | 1.2 max (the project's) | D, divider extracted |
+| Divider ratio error, Rtop/Rbottom - 1 | 30 mismatch samples at tt, mean plus three standard deviations of the magnitude (about 2.6 sigma of Rtop/Rbottom - 1) | | | 0.61 | % | 1.2 max (the project's) | D, divider extracted |
 | Input offset before trim | at 27 C, 1.8 V, 30 samples a corner | -2.77 | | 4.94 | mV | | W, blocks extracted |
 | Input offset after trim, at 0.325 V in | over mismatch, 1.62 to 1.98 V, -40 to 105 C | | | 0.41 (ss_hot, -40 C, 1.62 V) | mV, magnitude | 1.5 max | W, blocks extracted |
 | Input offset after trim, at 0.2 V in | same, signed | -0.52 | | 0.62 | mV | | W, blocks extracted |
@@ -242,7 +242,7 @@ ends of supply and temperature.
 |---|---|---|
 | The trimmed reading | above 1.0 mV less 7 % of the correction (0.72 mV for a 4 mV correction) | after trim the offset must stay within the specification's 1.5 mV at every supply and temperature; 0.5 mV is kept for the amplifier's own drift, the supply and the change of gain, and 7 % of the correction for the DAC's drift over supply and temperature (at most 6.8 % over the 300 samples of run S) |
 | The code | magnitude 31 of either sign | a full-scale code means the offset may lie beyond the trim range |
-| The feedback ratio | more than 0.6 % from 0.5 | half the divider's ratio tolerance (1.2 % of Rtop / Rbottom at 3 sigma), so an open, shorted or mismatched divider is caught |
+| The feedback ratio | more than 0.6 % from 0.5 | half the divider's ratio tolerance (the project's 1.2 % on Rtop / Rbottom - 1), so an open, shorted or mismatched divider is caught |
 
 **Resolution of the reading.** One LSB is 0.542 to 0.639 mV at the input (run W), 1.1 to 1.3 mV at
 vout. The search is exact only if each reading resolves the offset to well under half an LSB, so the
@@ -261,9 +261,9 @@ the screen rejects none of them (run S).
 ## Application notes
 
 - **Source.** Each input gate presents 0.70 to 0.94 pF with the other nets held (the model bench's
-  admittances of run M). In the loop the tail follows the inputs, so the source sees mostly the
-  gate-to-well part, 0.27 to 0.38 pF (the model's cgb_pair at the five corners), and more as a device
-  turns off. Sources above 1 kOhm were not simulated.
+  admittances of run M). In the loop the tail follows the inputs, so the source sees the gate-to-well
+  part, 0.27 to 0.38 pF (the model's cgb_pair at the five corners), plus the pair's gate-to-drain and
+  the vin wiring capacitance, which that figure leaves out. Sources above 1 kOhm were not simulated.
 - **Load.** The rows hold with 2 pF at vout; other loads were not simulated. The divider
   (2 x 8 kOhm, with 0.2 pF across its top half) is inside the IP and is the output's only DC load, so an
   external DC load would lower the open-loop gain, whose lowest figure is 67.0 dB at ff_hot and 1.62 V
